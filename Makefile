@@ -1,0 +1,47 @@
+# GUSTR build and verification
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+CELLS := gustr_ref_amp gustr_bias gustr_buffer gustr_pass gustr_divider gustr_startup
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: all netlist
+
+all: netlist
+
+# Leaf netlists
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when $HOME/.xschem is missing.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem $<
+	@test -s $@
+
+# Kit buffers for the benches' trim pins, copied from the PDK at build time
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+build/rtl/bench_cells.spice: $(KIT_SPICE)
+	@mkdir -p build/rtl
+	awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' $< > $@
+	@test -s $@
+
+# Trim register, mapped onto sky130_fd_sc_hd
+.PHONY: rtl trim test-tcl
+
+rtl: build/rtl/gustr_trim_reg.spice
+
+build/rtl/gustr_trim_reg.spice: rtl/gustr_trim_reg.sv scripts/synth_trim_reg.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh scripts/synth_trim_reg.tcl
+
+# Trim code from measured outputs, make trim MEAS=codes.csv
+trim:
+	@test -n "$(MEAS)" || { echo "make trim: give the measured outputs as MEAS=codes.csv (header code,vout)" >&2; exit 2; }
+	@tclsh scripts/trim.tcl $(MEAS)
+
+test-tcl:
+	tclsh tests/all.tcl
