@@ -9,7 +9,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .PHONY: all netlist
 
-all: netlist
+all: build
 
 # Leaf netlists
 netlist: $(NETLISTS)
@@ -45,3 +45,25 @@ trim:
 
 test-tcl:
 	tclsh tests/all.tcl
+
+# Whole regulator at one point, make sim CORNER=ss TEMP=-40 VIN=3.0
+CORNER ?= tt
+TEMP ?= 27
+VIN ?= 3.3
+.PHONY: sim test signoff build
+
+build: netlist rtl build/rtl/bench_cells.spice
+
+sim: build
+	@tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(VIN)
+
+# Every configuration in signoff/ is run whole, after the Tcl tests.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
+
+test: build test-tcl signoff

@@ -19,18 +19,28 @@ bench::stop
 bench::figure code $code
 
 # Trim pins come from kit buffers on VOUT, as the integrator's 1.8 V logic.
-set pins {}
-for {set bit 0} {$bit < 5} {incr bit} {
-    set level [expr {($code >> $bit) & 1 ? "vout" : "0"}]
-    append pins "xd$bit $level 0 0 vout vout d$bit sky130_fd_sc_hd__buf_2\n"
-}
-set ld_edges {0 0}
-foreach start {100u 560u 700u 950u} {
-    set t [expr {[string trimright $start u] * 1e-6}]
-    lappend ld_edges [expr {$t}] 0 [expr {$t + 2e-9}] 1.8 [expr {$t + 100e-9}] 1.8 [expr {$t + 102e-9}] 0
+# A different code is offered during the load that READY must drop.
+set probe [expr {$code == 3 ? 5 : 3}]
+proc pins {code probe ld_times} {
+    set text {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {1.8 * (($code >> $bit) & 1)}]
+        set other [expr {1.8 * (($probe >> $bit) & 1)}]
+        append text "vd$bit d${bit}_src 0 pwl(0 $level 550u $level 550.01u $other 570u $other 570.01u $level)\n"
+        append text "rd$bit d${bit}_src d${bit}_in 1k\n"
+        append text "xd$bit d${bit}_in 0 0 vout vout d$bit sky130_fd_sc_hd__buf_2\n"
+    }
+    set edges {0 0}
+    foreach t $ld_times {
+        lappend edges $t 0 [expr {$t + 2e-9}] 1.8 [expr {$t + 100e-9}] 1.8 [expr {$t + 102e-9}] 0
+    }
+    append text "vld ld_src 0 pwl($edges)\nrld ld_src ld_in 1k\n"
+    append text "xld ld_in 0 0 vout vout ld sky130_fd_sc_hd__buf_2\n"
+    return $text
 }
 
-set body "
+proc circuit {vdd pins} {
+    return "
 vsup sup 0 pwl(0 $vdd 750u $vdd 752u 0.8 820u 0.8 822u $vdd)
 rsup sup vin 0.1
 ven en_src 0 pwl(0 0 5u 0 5.1u $vdd 550u $vdd 550.1u 0 600u 0 600.1u $vdd)
@@ -39,17 +49,31 @@ iload vout 0 pwl(0 1m 300u 1m 301u 0.1m 400u 0.1m 401u 20m 500u 20m 501u 1m 750u
 cout vout cesr 1u
 resr cesr cesl 10m
 lesl cesl 0 1n
-vld ld_src 0 pwl($ld_edges)
-rld ld_src ld_in 1k
-xld ld_in 0 0 vout vout ld sky130_fd_sc_hd__buf_2
 $pins
 xdut vin 0 vout en d4 d3 d2 d1 d0 ld ready gustr
-
 "
-set deck [file join $dir sim.sp]
-bench::write_deck $deck "GUSTR whole regulator in transient" $body
+}
+
+# First pass: when READY rises. The earliest load allowed is 20 us later.
+file mkdir [file join $dir first]
+set deck [file join $dir first first.sp]
+bench::write_deck $deck "GUSTR start-up, READY timing" [circuit $vdd [pins $code $probe {}]]
 bench::start $deck
+set text [bench::command "option temp=$temp
+save v(ready)
+tran 50n 200u 0 100n
+meas tran rise when v(ready)=0.9 rise=1
+print rise"]
+set first_load [expr {ceil(([bench::value $text rise] + 20e-6) * 1e6) * 1e-6}]
+bench::stop
+
+set deck [file join $dir sim.sp]
+bench::write_deck $deck "GUSTR whole regulator in transient" \
+    [circuit $vdd [pins $code $probe [list $first_load 560e-6 700e-6 950e-6]]]
+bench::start $deck
+# The kit flip-flops lost a load at the default reltol, so it is tightened here.
 bench::command "option temp=$temp
+option reltol=1e-4
 save v(vout) i(vsup) v(ready) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
 tran 50n 1100u 0 100n"
 
@@ -81,12 +105,15 @@ set text [bench::command "let iin = -i(vsup)\nmeas tran ipk max iin from=0 to=11
 bench::figure i_peak [bench::value $text ipk]
 set text [bench::command "meas tran rise when v(ready)=0.9 rise=1\nprint rise"]
 bench::figure t_ready [bench::value $text rise]
+bench::figure t_first_load $first_load
 
 # register contents at each step of the sequence
 bench::figure code_loaded [held_code 500u]
 bench::figure code_dropped [held_code 590u]
+bench::figure code_offered_dropped $probe
 bench::figure code_reloaded_enable [held_code 740u]
 bench::figure code_after_brownout [held_code 940u]
 bench::figure code_final [held_code 1100u]
-bench::figure code_error [expr {[held_code 500u] != $code || [held_code 1100u] != $code}]
+bench::figure code_error [expr {[held_code 500u] != $code || [held_code 590u] != 16
+    || [held_code 740u] != $code || [held_code 940u] != 16 || [held_code 1100u] != $code}]
 bench::stop

@@ -13,18 +13,18 @@ C {ipin.sym} -600 -200 0 0 {name=p6 lab=T2}
 C {ipin.sym} -600 -160 0 0 {name=p7 lab=T3}
 C {ipin.sym} -600 -120 0 0 {name=p8 lab=T4}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 -400 0 0 {name=RT[11:0]
-L=42.06
+L=51.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VOUT,NT[10:0]}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=NT[10:0],FB}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=VSS}
-T {Rtop, 244 kOhm in 12 equal units. L sets 1.800 V at code 16 for FB 0.580 V} 80 -420 0 0 0.3 0.3 {}
+T {Rtop, about 298 kOhm in 12 equal units. L sets 1.800 V at code 16 at tt (FB 0.505 V)} 80 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=C1 model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 0 {name=l4 lab=FB}
 C {lab_pin.sym} 900 -370 0 0 {name=l5 lab=VOUT}
-T {Cff 1.63 pF, zero near 400 kHz with Rtop. Bottom plate (c1) on VOUT keeps its parasitic off FB} 980 -420 0 0 0.3 0.3 {}
+T {Cff 1.63 pF, zero near 330 kHz with Rtop. Bottom plate (c1) on VOUT keeps its parasitic off FB} 980 -420 0 0 0.3 0.3 {}
 C {capa.sym} 900 -250 0 0 {name=C2
 value=10f
 }

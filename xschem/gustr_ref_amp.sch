@@ -50,7 +50,7 @@ C {lab_pin.sym} 320 -270 0 0 {name=l7 lab=N2}
 C {lab_pin.sym} 320 -300 0 0 {name=l8 lab=VIN}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -150 0 0 {name=M3
 L=1
-W=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,14 +62,14 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {cascode, equal to M4 so that both branches have the same output conductance} 40 -190 0 0 0.2 0.2 {}
+T {cascode, equal to M4 so that both branches have the same output conductance; wide to stay in weak inversion when hot} 40 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -180 0 0 {name=l9 lab=ND}
 C {lab_pin.sym} -20 -150 0 0 {name=l10 lab=VC}
 C {lab_pin.sym} 20 -120 0 0 {name=l11 lab=XE}
 C {lab_pin.sym} 20 -150 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -150 0 0 {name=M4
 L=1
-W=10
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -86,7 +86,7 @@ C {lab_pin.sym} 320 -180 0 0 {name=l13 lab=N2}
 C {lab_pin.sym} 280 -150 0 0 {name=l14 lab=VC}
 C {lab_pin.sym} 320 -120 0 0 {name=l15 lab=XN}
 C {lab_pin.sym} 320 -150 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M5[7:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M5[23:0]
 L=0.5
 W=100
 nf=10
@@ -100,12 +100,12 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {800 um in deep weak inversion: the native to enhancement size ratio nulls the FB drift} 40 -40 0 0 0.2 0.2 {}
+T {2.4 mm in deep weak inversion: with four natives this size ratio nulls the FB drift (FB within 3 mV, -40 to 125 C)} 40 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=XE}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=FB}
 C {lab_pin.sym} 20 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 300 0 0 0 {name=M6[5:0]
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 300 0 0 0 {name=M6[3:0]
 L=0.9
 W=100
 nf=10
@@ -119,7 +119,7 @@ sa=0 sb=0 sd=0
 model=nfet_05v0_nvt
 spiceprefix=X
 }
-T {native at VGS 0, 1.6 uA per 100 um at tt: six set the 10 uA branches} 340 -40 0 0 0.2 0.2 {}
+T {native at VGS 0, 1.6 uA per 100 um at tt: four set the branch current} 340 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -30 0 0 {name=l21 lab=XN}
 C {lab_pin.sym} 280 0 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 320 30 0 0 {name=l23 lab=VSS}
@@ -157,17 +157,17 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {replica of the cascodes' VGS} 640 -190 0 0 0.2 0.2 {}
+T {a quarter of the cascode width, so VC rises with the branch current} 640 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -180 0 0 {name=l29 lab=VC}
 C {lab_pin.sym} 580 -150 0 0 {name=l30 lab=VC}
 C {lab_pin.sym} 620 -120 0 0 {name=l31 lab=VR}
 C {lab_pin.sym} 620 -150 0 0 {name=l32 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R1
-L=80
+L=120
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {about 0.2 V at 2 uA: drain headroom of M5 and M6} 640 -20 0 0 0.2 0.2 {}
+T {about 0.3 V at 2 uA: drain headroom of M5 and M6} 640 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 0 {name=l33 lab=VR}
 C {lab_pin.sym} 600 30 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l35 lab=VSS}

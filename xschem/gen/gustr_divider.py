@@ -1,5 +1,5 @@
 # Types out xschem/gustr_divider.sch from the sizes below:
-#   python3 xschem/gen/gustr_divider.py 42.06 37.42 2.9 80 8 28.4 > xschem/gustr_divider.sch
+#   python3 xschem/gen/gustr_divider.py 51.5 37.42 2.9 80 8 28.4 > xschem/gustr_divider.sch
 import sys
 Lt, Lb, Ll, Wsw, nfsw, Cw = sys.argv[1:7]
 out = []
@@ -37,10 +37,10 @@ spiceprefix=X
     put(f"T {{{note}}} {x+80} {y-20} 0 0 0.3 0.3 {{}}")
 
 res(0, -400, "RT[11:0]", "res_high_po_0p69", Lt, "VOUT,NT[10:0]", "NT[10:0],FB",
-    "Rtop, 244 kOhm in 12 equal units. L sets 1.800 V at code 16 for FB 0.580 V")
+    "Rtop, about 298 kOhm in 12 equal units. L sets 1.800 V at code 16 at tt (FB 0.505 V)")
 put(f"""C {{sky130_fd_pr/cap_mim_m3_1.sym}} 900 -400 0 0 {{name=C1 model=cap_mim_m3_1 W={Cw} L={Cw} MF=1 spiceprefix=X}}""")
 lab(900, -430, "FB"); lab(900, -370, "VOUT")
-put("T {Cff 1.63 pF, zero near 400 kHz with Rtop. Bottom plate (c1) on VOUT keeps its parasitic off FB} 980 -420 0 0 0.3 0.3 {}")
+put("T {Cff 1.63 pF, zero near 330 kHz with Rtop. Bottom plate (c1) on VOUT keeps its parasitic off FB} 980 -420 0 0 0.3 0.3 {}")
 put("""C {capa.sym} 900 -250 0 0 {name=C2
 value=10f
 }""")

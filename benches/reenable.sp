@@ -1,0 +1,29 @@
+* GUSTR re-enabled with VOUT still charged to 1.5 V, at 0.1 mA
+.include spice/gustr.spice
+.include benches/pins_idle.spice
+
+vsup sup 0 {vdd}
+rsup sup vin 0.1
+ven en_src 0 pwl(0 0 2u 0 2.1u {vdd})
+ren en_src en 1k
+iload vout 0 0.1m
+cout vout cesr 1u
+resr cesr cesl 10m
+lesl cesl 0 1n
+
+xdut vin 0 vout en d4 d3 d2 d1 d0 ld ready gustr
+xpins vout 0 d4 d3 d2 d1 d0 ld pins_idle
+
+* The output capacitor holds what is left after EN was low for about 3 ms.
+.ic v(vout)=1.5
+
+.control
+set num_threads=1
+save v(vout) i(vsup)
+tran 20n 150u 0 50n
+let iin = -i(vsup)
+meas tran vout_peak max v(vout) from=2u to=150u
+meas tran i_peak max iin from=2u to=150u
+meas tran vout_end avg v(vout) from=140u to=150u
+.endc
+.end

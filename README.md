@@ -1,0 +1,67 @@
+# GUSTR
+
+GUSTR is a trimmed 1.8 V linear regulator hard macro on SKY130 for the always-on and PLL domain of an accelerator chip. It runs from the 3.3 V I/O rail (3.0 to 3.6 V), delivers 0.1 to 20 mA into an external 1 µF capacitor, and holds 1.800 V within ±4% from -40 to 125 °C after one trim at 27 °C.
+
+The reference and the error amplifier are one circuit. A native NMOS (nfet_05v0_nvt) with its gate tied to its source sets a current, and an enhancement NMOS (nfet_g5v0d10v5) whose gate is the feedback node FB carries the same current on the diode side of a PMOS mirror. The loop settles where both currents are equal, so FB is a threshold difference plus a kT/q term set by the ratio of the two sizes. Both branches are cascoded alike. N2 drives a PMOS source follower (n-well on its source), which drives a 2.4 mm PMOS pass device. The feedback divider is res_high_po with a MIM feedforward capacitor and five binary trim segments.
+
+```
+ VIN ─┬──────────────┬───────────────┬─────────────────┐
+      │              │               │                 │
+ EN ─►│ gustr_startup│─PD───────────►│ gustr_ref_amp   │
+      │ PD, inrush   │──PD──► gustr_bias               │
+      │ limit, READY │        │ PB   │ native + enh.,  │
+      └─┬──────┬─────┘        │      │ cascodes, mirror│
+        │      │ GATE clamp   │      └──┬───────▲──────┘
+        │      ▼              ▼      N2 │       │ FB
+        │    GATE ◄──── gustr_buffer ◄──┘   gustr_divider ◄── VOUT
+        │      │        (PMOS follower)     Rtop ‖ Cff        │
+        │      ▼                            Rbot, trim        │
+        │   gustr_pass (PMOS) ───────────────────► VOUT ──────┴── 1 µF
+        │ READY (out)                              ▲ T[4:0]
+        ▼                                          │
+ TRIM_D[4:0], TRIM_LD ─► gustr_trim_reg (1.8 V, from VOUT) ─┘
+```
+
+## Ports
+
+| Port | Direction | Domain | Use |
+|---|---|---|---|
+| VIN | supply | 3.0 to 3.6 V | input rail |
+| VSS | ground | | |
+| VOUT | output | 1.8 V | regulated output, 1 µF external (ESR 10 mΩ, ESL 1 nH), 0.1 to 20 mA |
+| EN | input | VIN | enable, active high, Schmitt input that trips between 0.74 and 1.11 V, so a 1.8 V or 3.3 V high enables |
+| TRIM_D[4:0] | input | VOUT | trim code, binary |
+| TRIM_LD | input | VOUT | rising edge loads TRIM_D while READY is high, no earlier than 20 µs after READY rises |
+| READY | output | VOUT | high once VOUT has passed about 1.3 V, low while EN is low; the trim register is reset to 10000 while it is low |
+
+The integrator loads TRIM_D after every rise of READY, because a brown-out or a low EN returns the register to 10000.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+On a fresh machine with the SKY130 PDK in `$PDK_ROOT`, xschem, ngspice, Yosys and Tcl with tcllib:
+
+```
+make sim                     # whole regulator in transient at tt, 27 C, 3.3 V
+make sim CORNER=ss TEMP=-40 VIN=3.0
+make test                    # Tcl tests, then signoff run on every configuration in signoff/
+```
+
+`make netlist` writes the leaf netlists from `xschem/` into `build/xschem/`, `make rtl` maps the trim register onto sky130_fd_sc_hd, and `make trim MEAS=codes.csv` prints the code that `gustr::trim` picks from a file of measured outputs (header `code,vout`, one row for each of the codes 0 to 31). The production trim procedure is `gustr::trim` in `tcl/gustr/`.
+
+Sign-off needs the `signoff` command, which is not part of this repository. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that all stand in `signoff/pending`, each with its reason, and CI prints that list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells; three of them were typed out by the scripts in `xschem/gen/`, which are kept beside them |
+| `spice/gustr.spice` | `gustr_core` and `gustr`, hand-written |
+| `rtl/`, `scripts/` | the trim register and its mapping onto kit cells |
+| `benches/` | ngspice decks and the Tcl command benches `trim` and `sim` |
+| `tcl/gustr/` | the trim procedure |
+| `signoff/` | the configuration, the copy of the specification's locked limits, and the pending list |
+| `doc/` | the design review table and the design notes |
