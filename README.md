@@ -38,7 +38,24 @@ The integrator loads TRIM_D after every rise of READY, because a brown-out or a 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is drawn yet), each from `signoff sim signoff/gustr.toml BENCH --corner tt` on the commit that wrote this table. The ss and ff columns say whether `make test` on the same commit met the row there.
+
+| Row | Limit | tt, 27 °C, 3.3 V | ss, -40 °C, 3.0 V | ff, 125 °C, 3.6 V |
+|---|---|---|---|---|
+| vout_trimmed (30 mismatch samples) | 1.785 to 1.815 V | 1.7977 to 1.8025 V | not run (tt only) | not run (tt only) |
+| vout_untrimmed, 3 sigma | printed | 1.800 V nominal, ±51 mV | | |
+| vout_accuracy | 1.728 to 1.872 V | 1.7847 to 1.8049 V | met | met |
+| phase_margin, 0.1 / 20 mA | 45° | 93.2° / 80.9° | missed at 20 mA (about -5°) | met |
+| load_step | 80 mV | 7.3 mV | missed (0.36 V) | met |
+| psrr_10k | 35 dB | 46.1 dB | missed (16.8 dB) | met |
+| startup, -40 / 125 °C at 3.0 V | 500 µs | 101.7 / 70.2 µs | met | no t_settle at -40 °C (reset code gives 1.699 V) |
+| iq | 90 µA | 35.2 µA (85 pA with EN low) | not run (tt only) | not run (tt only) |
+| function_typical, function | 1.728 to 1.872 V | 1.7964 to 1.8016 V | met | met |
+| tc (stretch) | 100 ppm/°C | 38.4 ppm/°C | | |
+| dropout_2v7 (stretch) | 1.728 to 1.872 V | 1.752 to 1.797 V | missed (1.659 V) | met |
+| model_agreement, logic rows | | not built | | |
+
+The project adds three rows of its own: trim_sequence (the register holds the right code at every step of the sim sequence, met at all three corners), and reenable_peak and reenable_inrush (EN rising with VOUT still at 1.5 V: 1.805 V and 33.0 mA at tt, the peak missed at ss). Every row that is missed or not built stands in `signoff/pending` with its reason.
 
 ## Using it
 
