@@ -36,7 +36,8 @@ same commit.
      - Both branches carry a g5v0d10v5 cascode. The gain at N2 is not yet
        budgeted per corner, so this stays open.
      - stability prints gain_n2_db = 51.1 dB and pm_deg = 80.9° at 20 mA
-       (93.2° at 0.1 mA). At ss, 20 mA the loop oscillates, and
+       (93.2° at 0.1 mA). At ss it prints 34.1° at 0.1 mA and -5.0° at 20 mA
+       (an oscillation), and
        gustr:spec:phase_margin is on the pending list.
    * - R3
      - N2 follows VIN only when both branches have the same output

@@ -45,7 +45,7 @@ Figures from the schematic (no layout is drawn yet), each from `signoff sim sign
 | vout_trimmed (30 mismatch samples) | 1.785 to 1.815 V | 1.7977 to 1.8025 V | not run (tt only) | not run (tt only) |
 | vout_untrimmed, 3 sigma | printed | 1.800 V nominal, ±51 mV | | |
 | vout_accuracy | 1.728 to 1.872 V | 1.7847 to 1.8049 V | met | met |
-| phase_margin, 0.1 / 20 mA | 45° | 93.2° / 80.9° | missed at 20 mA (about -5°) | met |
+| phase_margin, 0.1 / 20 mA | 45° | 93.2° / 80.9° | missed (34.1° / -5.0°) | met (90.9° / 145.1°) |
 | load_step | 80 mV | 7.3 mV | missed (0.36 V) | met |
 | psrr_10k | 35 dB | 46.1 dB | missed (16.8 dB) | met |
 | startup, -40 / 125 °C at 3.0 V | 500 µs | 101.7 / 70.2 µs | met | no t_settle at -40 °C (reset code gives 1.699 V) |
