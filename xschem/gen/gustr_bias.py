@@ -1,12 +1,13 @@
 # Types out xschem/gustr_bias.sch from the sizes below:
 #   python3 xschem/gen/gustr_bias.py > xschem/gustr_bias.sch
 import sys, json
+import xsch
 P = dict(RL=101.25, RN=10, W1=2, L1=4, W2=10, L2=1, WK=0.5, LK=8, WN=2, LN=2, CC=10)
 for a in sys.argv[1:]:
     k, v = a.split("="); P[k] = v
 out = []
 put = out.append
-put("v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}")
+put(xsch.HEADER)
 y = -400
 for n, (kind, name) in enumerate([("iopin","VIN"),("iopin","VSS"),("ipin","PD"),("opin","PB")]):
     put(f"C {{{kind}.sym}} -700 {y} 0 0 {{name=p{n+1} lab={name}}}")
@@ -18,20 +19,7 @@ def lab(x, y, name):
 def note(x, y, text):
     put(f"T {{{text}}} {x+60} {y-20} 0 0 0.3 0.3 {{}}")
 def fet(x, y, sym, name, W, L, d, g, s, b, text, nf=1):
-    put(f"""C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 {{name={name}
-L={L}
-W={W}
-nf={nf}
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model={sym}
-spiceprefix=X
-}}""")
+    put(xsch.mos(f"sky130_fd_pr/{sym}.sym", x, y, name, W, L, nf, sym))
     if sym.startswith("pfet"):
         lab(x+20, y-30, s); lab(x+20, y+30, d)
     else:
@@ -39,7 +27,7 @@ spiceprefix=X
     lab(x-20, y, g); lab(x+20, y, b)
     note(x, y, text)
 def res(x, y, name, model, L, p, m, text):
-    put(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={L}\nmodel={model}\nspiceprefix=X\nmult=1}}")
+    put(xsch.res(x, y, name, model, L))
     lab(x, y-30, p); lab(x, y+30, m); lab(x-20, y, "VSS")
     note(x, y, text)
 

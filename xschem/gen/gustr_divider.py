@@ -1,10 +1,11 @@
 # Types out xschem/gustr_divider.sch from the sizes below:
 #   python3 xschem/gen/gustr_divider.py 51.5 37.42 2.9 80 8 28.4 > xschem/gustr_divider.sch
 import sys
+import xsch
 Lt, Lb, Ll, Wsw, nfsw, Cw = sys.argv[1:7]
 out = []
 def put(s): out.append(s)
-put("v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}")
+put(xsch.HEADER)
 # ports
 y = -400
 for kind, name in [("iopin","VOUT"),("opin","FB"),("iopin","VSS"),("ipin","T0"),("ipin","T1"),("ipin","T2"),("ipin","T3"),("ipin","T4")]:
@@ -15,24 +16,11 @@ def lab(x, y, name):
     lab_n[0] += 1
     put(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{lab_n[0]} lab={name}}}")
 def res(x, y, name, model, L, p, m, note):
-    put(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={L}\nmodel={model}\nspiceprefix=X\nmult=1}}")
+    put(xsch.res(x, y, name, model, L))
     lab(x, y-30, p); lab(x, y+30, m); lab(x-20, y, "VSS")
     put(f"T {{{note}}} {x+80} {y-20} 0 0 0.3 0.3 {{}}")
 def nfet(x, y, name, W, nf, L, d, g, s, note):
-    put(f"""C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name}
-L={L}
-W={W}
-nf={nf}
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}}""")
+    put(xsch.mos("sky130_fd_pr/nfet_01v8.sym", x, y, name, W, L, nf, "nfet_01v8"))
     lab(x+20, y-30, d); lab(x-20, y, g); lab(x+20, y+30, s); lab(x+20, y, "VSS")
     put(f"T {{{note}}} {x+80} {y-20} 0 0 0.3 0.3 {{}}")
 

@@ -2,6 +2,7 @@
 # Types out xschem/gustr_startup.sch from the device table below:
 #   python3 xschem/gen/gustr_startup.py > xschem/gustr_startup.sch
 import json, sys
+import xsch
 
 P = json.load(open(sys.argv[1])) if len(sys.argv) > 1 else {}
 def p(key, default):
@@ -68,7 +69,7 @@ DEVICES = [
 PORTS = [("iopin", "VIN"), ("iopin", "VSS"), ("iopin", "VOUT"), ("ipin", "EN"),
          ("opin", "PD"), ("ipin", "PB"), ("iopin", "GATE"), ("opin", "READY")]
 
-out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+out = [xsch.HEADER]
 for i, (kind, lab) in enumerate(PORTS):
     out.append(f"C {{{kind}.sym}} -400 {-300 + 40 * i} 0 0 {{name=p{i + 1} lab={lab}}}")
 
@@ -83,13 +84,7 @@ for i, (name, sym, w, l, nf, pins, note) in enumerate(DEVICES):
     else:
         kind = "n" if "nfet" in sym else "p"
         model = sym.split("/")[1][:-4]
-        out.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name}\nL={l}\nW={w}\nnf={nf}\nmult=1\n"
-                   "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
-                   "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-                   "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\n"
-                   "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-                   "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
-                   f"sa=0 sb=0 sd=0\nmodel={model}\nspiceprefix=X\n}}")
+        out.append(xsch.mos(sym, x, y, name, w, l, nf, model))
     out.append(f"T {{{note}}} {x + 40} {y - 70} 0 0 0.2 0.2 {{}}")
     for pin, net in pins.items():
         dx, dy = OFFSETS[kind][pin]

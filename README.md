@@ -29,10 +29,10 @@ The reference and the error amplifier are one circuit. A native NMOS (nfet_05v0_
 | VIN | supply | 3.0 to 3.6 V | input rail |
 | VSS | ground | | |
 | VOUT | output | 1.8 V | regulated output, 1 µF external (ESR 10 mΩ, ESL 1 nH), 0.1 to 20 mA |
-| EN | input | VIN | enable, active high, Schmitt input that trips between 0.74 and 1.11 V, so a 1.8 V or 3.3 V high enables |
+| EN | input | VIN | enable, active high, Schmitt input; a 1.8 V or 3.3 V high enables (it tripped between 0.74 and 1.11 V in block runs of gustr_startup at the three corners) |
 | TRIM_D[4:0] | input | VOUT | trim code, binary |
 | TRIM_LD | input | VOUT | rising edge loads TRIM_D while READY is high, no earlier than 20 µs after READY rises |
-| READY | output | VOUT | high once VOUT has passed about 1.3 V, low while EN is low; the trim register is reset to 10000 while it is low |
+| READY | output | VOUT | high once VOUT has passed its threshold (1.30 V rising, 1.17 V falling at tt in a block run of gustr_startup), low while EN is low; the trim register is reset to 10000 while it is low |
 
 The integrator loads TRIM_D after every rise of READY, because a brown-out or a low EN returns the register to 10000.
 
