@@ -55,7 +55,7 @@ VIN ?= 3.3
 build: netlist rtl build/rtl/bench_cells.spice
 
 sim: build
-	@tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(VIN)
+	@tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(VIN) $(NETLISTS)
 
 # Every configuration in signoff/ is run whole, after the Tcl tests.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -108,12 +108,15 @@ bench::figure t_ready [bench::value $text rise]
 bench::figure t_first_load $first_load
 
 # register contents at each step of the sequence
-bench::figure code_loaded [held_code 500u]
-bench::figure code_dropped [held_code 590u]
+set code_error 0
+foreach {name at expected} [list code_loaded 500u $code code_dropped 590u 16 \
+        code_reloaded_enable 740u $code code_after_brownout 940u 16 code_final 1100u $code] {
+    set held [held_code $at]
+    bench::figure $name $held
+    if {$held != $expected} {
+        set code_error 1
+    }
+}
 bench::figure code_offered_dropped $probe
-bench::figure code_reloaded_enable [held_code 740u]
-bench::figure code_after_brownout [held_code 940u]
-bench::figure code_final [held_code 1100u]
-bench::figure code_error [expr {[held_code 500u] != $code || [held_code 590u] != 16
-    || [held_code 740u] != $code || [held_code 940u] != 16 || [held_code 1100u] != $code}]
+bench::figure code_error $code_error
 bench::stop

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # make sim CORNER=tt TEMP=27 VIN=3.3: the whole regulator in transient at one point.
+# Arguments: corner, temperature, input voltage, then the leaf netlists.
 
-lassign $argv corner temp vin
+set netlists [lassign $argv corner temp vin]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # corners as the specification's limits file gives them
@@ -55,8 +56,8 @@ close $header
 
 # leaf netlists
 set netlist [open [file join $dir cells.spice] w]
-foreach cell {gustr_ref_amp gustr_bias gustr_buffer gustr_pass gustr_divider gustr_startup} {
-    set in [open [file join $root build xschem $cell.spice] r]
+foreach path $netlists {
+    set in [open [file join $root $path] r]
     puts $netlist [read $in]
     close $in
 }
