@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-CELLS := gustr_ref_amp gustr_bias gustr_buffer gustr_pass gustr_divider gustr_startup
+CELLS := gustr_ref_amp gustr_gain gustr_bias gustr_buffer gustr_pass gustr_divider gustr_startup
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .PHONY: all netlist
@@ -30,6 +30,9 @@ build/rtl/bench_cells.spice: $(KIT_SPICE)
 	awk '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/' $< > $@
 	@test -s $@
 
+# Drawn core: make layout draws gustr_ref_amp and runs DRC, extraction and LVS
+include layout/layout.mk
+
 # Trim register, mapped onto sky130_fd_sc_hd
 .PHONY: rtl trim test-tcl
 
@@ -52,7 +55,7 @@ TEMP ?= 27
 VIN ?= 3.3
 .PHONY: sim test signoff build
 
-build: netlist rtl build/rtl/bench_cells.spice
+build: netlist rtl build/rtl/bench_cells.spice layout
 
 sim: build
 	@tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(VIN) $(NETLISTS)

@@ -9,35 +9,11 @@ set dir [bench::env SIGNOFF_DIR]
 set vdd [bench::env SIGNOFF_VDD]
 set temp [bench::env SIGNOFF_TEMP]
 
-# corner's code, found as a tester would at 27 C
-file mkdir [file join $dir search]
-set deck [file join $dir search search.sp]
-bench::write_deck $deck "GUSTR trim search" $bench::dc_circuit
-bench::start $deck
-set code [bench::choose_code [bench::search_codes] [file join $dir codes.csv]]
-bench::stop
-bench::figure code $code
+set code [bench::corner_code $dir]
+bench::figure code $code {} "chosen by gustr::trim from the search at 27 C, 3.3 V, 1 mA"
 
-# Trim pins come from kit buffers on VOUT, as the integrator's 1.8 V logic.
 # A different code is offered during the load that READY must drop.
 set probe [expr {$code == 3 ? 5 : 3}]
-proc pins {code probe ld_times} {
-    set text {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {1.8 * (($code >> $bit) & 1)}]
-        set other [expr {1.8 * (($probe >> $bit) & 1)}]
-        append text "vd$bit d${bit}_src 0 pwl(0 $level 550u $level 550.01u $other 570u $other 570.01u $level)\n"
-        append text "rd$bit d${bit}_src d${bit}_in 1k\n"
-        append text "xd$bit d${bit}_in 0 0 vout vout d$bit sky130_fd_sc_hd__buf_2\n"
-    }
-    set edges {0 0}
-    foreach t $ld_times {
-        lappend edges $t 0 [expr {$t + 2e-9}] 1.8 [expr {$t + 100e-9}] 1.8 [expr {$t + 102e-9}] 0
-    }
-    append text "vld ld_src 0 pwl($edges)\nrld ld_src ld_in 1k\n"
-    append text "xld ld_in 0 0 vout vout ld sky130_fd_sc_hd__buf_2\n"
-    return $text
-}
 
 proc circuit {vdd pins} {
     return "
@@ -56,20 +32,17 @@ xdut vin 0 vout en d4 d3 d2 d1 d0 ld ready gustr
 
 # First pass: when READY rises. The earliest load allowed is 20 us later.
 file mkdir [file join $dir first]
-set deck [file join $dir first first.sp]
-bench::write_deck $deck "GUSTR start-up, READY timing" [circuit $vdd [pins $code $probe {}]]
-bench::start $deck
-set text [bench::command "option temp=$temp
-save v(ready)
-tran 50n 200u 0 100n
-meas tran rise when v(ready)=0.9 rise=1
-print rise"]
-set first_load [expr {ceil(([bench::value $text rise] + 20e-6) * 1e6) * 1e-6}]
-bench::stop
+set rise [bench::ready_rise [file join $dir first first.sp] "GUSTR start-up, READY timing" \
+    [circuit $vdd [bench::trim_pins $code {} [list $probe 550e-6 570e-6]]] $temp 200u]
+if {$rise eq ""} {
+    error "READY stayed low for 200 us after EN rose"
+}
+set first_load [expr {ceil(($rise + 20e-6) * 1e6) * 1e-6}]
+set first_load_us [format %g [expr {$first_load * 1e6}]]
 
 set deck [file join $dir sim.sp]
 bench::write_deck $deck "GUSTR whole regulator in transient" \
-    [circuit $vdd [pins $code $probe [list $first_load 560e-6 700e-6 950e-6]]]
+    [circuit $vdd [bench::trim_pins $code [list $first_load 560e-6 700e-6 950e-6] [list $probe 550e-6 570e-6]]]
 bench::start $deck
 # The kit flip-flops lost a load at the default reltol, so it is tightened here.
 bench::command "option temp=$temp
@@ -77,46 +50,51 @@ option reltol=1e-4
 save v(vout) i(vsup) v(ready) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
 tran 50n 1100u 0 100n"
 
-proc average {from to} {
-    set text [bench::command "meas tran level avg v(vout) from=$from to=$to\nprint level"]
-    return [bench::value $text level]
-}
+# Start-up
+bench::figure t_ready [bench::measure "when v(ready)=0.9 rise=1"] s "READY rises, EN high at 5 us"
+bench::figure t_first_load $first_load s "first TRIM_LD edge, 20 us after READY in the first pass"
 
-# code held by the register, read from the trim nets
-proc held_code {at} {
-    set code 0
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set text [bench::command "meas tran bit find v(xdut.t$bit) at=$at\nprint bit"]
-        if {[bench::value $text bit] > 0.9} {
-            incr code [expr {1 << $bit}]
-        }
+# Settled levels
+# The rows function and function_typical judge every 'vout' line.
+# Windows are in microseconds.
+foreach {name from to what} {
+    vout_1ma 280 300 "1 mA, after start-up and the trim load"
+    vout_100ua 380 400 "0.1 mA"
+    vout_20ma 480 500 "20 mA"
+    vout_1ma_reload 1080 1100 "1 mA, after the brown-out and the reload"
+} {
+    set level [bench::measure "avg v(vout) from=${from}u to=${to}u"]
+    bench::figure $name $level V "average over $from to $to us, $what"
+    if {![bench::table_mode]} {
+        bench::figure vout $level
     }
-    return $code
 }
 
-# settled levels: 1, 0.1 and 20 mA, then 1 mA after the reload
-foreach window {{280u 300u} {380u 400u} {480u 500u} {1080u 1100u}} {
-    bench::figure vout [average {*}$window]
+# Peaks by event
+bench::figure vout_peak [bench::measure "max v(vout) from=10u to=1100u"] V "largest over 10 to 1100 us"
+bench::command "let iin = -i(vsup)"
+foreach {name from to what} [list \
+        i_peak_startup 0 $first_load_us "EN rises at 5 us" \
+        i_peak_load_step $first_load_us 550 "trim load, then 1 to 0.1 to 20 to 1 mA at 300, 400 and 500 us" \
+        i_peak_reenable 550 750 "EN low from 550 to 600 us" \
+        i_peak_brownout 750 1100 "VIN at 0.8 V from 752 to 820 us with 20 mA, then the reload"] {
+    bench::figure $name [bench::measure "max iin from=${from}u to=${to}u"] A "largest over $from to $to us, $what"
 }
 
-set text [bench::command "meas tran peak max v(vout) from=10u to=1100u\nprint peak"]
-bench::figure vout_peak [bench::value $text peak]
-set text [bench::command "let iin = -i(vsup)\nmeas tran ipk max iin from=0 to=1100u\nprint ipk"]
-bench::figure i_peak [bench::value $text ipk]
-set text [bench::command "meas tran rise when v(ready)=0.9 rise=1\nprint rise"]
-bench::figure t_ready [bench::value $text rise]
-bench::figure t_first_load $first_load
-
-# register contents at each step of the sequence
+# Register contents at each step of the sequence
 set code_error 0
-foreach {name at expected} [list code_loaded 500u $code code_dropped 590u 16 \
-        code_reloaded_enable 740u $code code_after_brownout 940u 16 code_final 1100u $code] {
-    set held [held_code $at]
-    bench::figure $name $held
+foreach {name at expected what} [list \
+        code_loaded 500 $code "after the first load" \
+        code_dropped 590 16 "EN low, TRIM_LD at 560 us offers code $probe" \
+        code_reloaded_enable 740 $code "after the load at 700 us" \
+        code_after_brownout 940 16 "VIN back at 822 us, before the reload" \
+        code_final 1100 $code "after the reload at 950 us"] {
+    set held [bench::held_code ${at}u]
+    bench::figure $name $held {} "held at $at us, $what"
     if {$held != $expected} {
         set code_error 1
     }
 }
-bench::figure code_offered_dropped $probe
-bench::figure code_error $code_error
+bench::figure code_offered_dropped $probe {} "offered on TRIM_D while READY is low"
+bench::figure code_error $code_error {} "1 when any held code differs from the expected one"
 bench::stop

@@ -1,4 +1,4 @@
-* GUSTR loop gain at one load, broken at FB (Tian's method)
+* GUSTR loop gain at one load, broken at N3 where the slow and fast paths meet
 .include benches/code_drive.spice
 .param iload=20m
 
@@ -12,51 +12,79 @@ cout vout cesr 1u
 resr cesr cesl 10m
 lesl cesl 0 1n
 
-* core cells, the loop opened between the divider and the amplifier
+* core cells, the loop opened between gustr_gain and the follower
 xbias vin 0 pd pb gustr_bias
-xref vin_ref 0 fb n2 pd pb gustr_ref_amp
-xbuf vin_buf 0 n2 gate pb gustr_buffer
+xref vin 0 fb n2 n2r pd pb gustr_ref_amp
+xgain vin_gain 0 n2 n2r fbd fb n3g ss hold pd pb gustr_gain
+xbuf vin_buf 0 n3b gate pb gustr_buffer
 xpass vin gate vout gustr_pass
-xdiv vout fbd 0 t0 t1 t2 t3 t4 gustr_divider
-xstart vin 0 vout en pd pb gate ready gustr_startup
+xdiv vout fbd 0 t0 t1 t2 t3 t4 fb hold gustr_divider
+xstart vin 0 vout en pd pb gate ready ss gustr_startup
 xcode vout 0 t0 t1 t2 t3 t4 code_drive code=16
-vamp_ref vin vin_ref 0
+vamp_gain vin vin_gain 0
 vamp_buf vin vin_buf 0
 
 * probe
-vprobe fbd fb 0 ac 0
-iprobe 0 fb 0 ac 0
+vprobe n3g n3b 0 ac 0
+iprobe 0 n3b 0 ac 0
 
 .control
 set num_threads=1
 op
-let i_ref = i(vamp_ref)
-let i_branch = i_ref/2
+
+* operating point: branch current from the enhancement-side diode, g_e and C_gd of the 12 units
+let i_branch = @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let g_e = 12*@m.xref.xm5_0.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let c_gd = 12*(@m.xref.xm5_0.msky130_fd_pr__nfet_g5v0d10v5[cgdo] - @m.xref.xm5_0.msky130_fd_pr__nfet_g5v0d10v5[cgd])
+let zero_enh_hz = g_e/(2*pi*c_gd)
+let i_gain = i(vamp_gain)
 let i_follower = i(vamp_buf)
-print v(vout) v(fb) v(n2) v(gate)
+echo "vout_op = $&v(vout)"
+echo "n3_v = $&v(n3g)"
 echo "gate_v = $&v(gate)"
 echo "i_branch = $&i_branch"
+echo "g_e = $&g_e"
+echo "c_gd = $&c_gd"
+echo "zero_enh_hz = $&zero_enh_hz"
+echo "i_gain = $&i_gain"
 echo "i_follower = $&i_follower"
+
+* N2 pole from the operating point: the diode's gm over the node's gate and drain capacitance
+let g_n2 = @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let c_n2 = @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xref.xm3b.msky130_fd_pr__nfet_g5v0d10v5[cdd] + @m.xgain.xmsb.msky130_fd_pr__nfet_g5v0d10v5[cgg] + 20f
+let pole_n2_hz = g_n2/(2*pi*c_n2)
+echo "pole_n2_hz = $&pole_n2_hz"
+
 
 alter @vprobe[acmag]=1
 alter @iprobe[acmag]=0
-ac dec 40 10 100meg
+ac dec 40 1 100meg
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
-ac dec 40 10 100meg
+ac dec 40 1 100meg
 
 * Tian's loop gain from the voltage and current injections
-let tv = -ac1.v(fbd)/ac1.v(fb)
+let tv = -ac1.v(n3g)/ac1.v(n3b)
 let ti = ac2.i(vprobe)/(1+ac2.i(vprobe))
 let loop = (tv*ti-1)/(tv+ti+2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
-let n2_db = db(ac1.v(n2)/ac1.v(fb))
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_ugf find loop_deg at=ugf_hz
-meas ac gain_n2_db find n2_db at=100
 let pm_deg = 180+phase_ugf
 echo "pm_deg = $&pm_deg"
+
+* gain from VOUT to GATE through both paths, from the voltage injection run
+let path = ac1.v(n3g)/ac1.v(vout)*ac1.v(gate)/ac1.v(n3b)
+let path_db = db(path)
+meas ac gain_dc_db find path_db at=1
+meas ac gain_fast_db find path_db at=ugf_hz
+let gain_dc = 10^(gain_dc_db/20)
+let gain_fast = 10^(gain_fast_db/20)
+let doublet_ratio = gain_dc/gain_fast
+echo "gain_dc = $&gain_dc"
+echo "gain_fast = $&gain_fast"
+echo "doublet_ratio = $&doublet_ratio"
 
 * gain margin only where the phase reaches -180 degrees in the sweep
 let deg_min = vecmin(loop_deg)

@@ -24,6 +24,8 @@ bench::figure code $chosen
 bench::figure vout_trimmed [lindex $rows $chosen 1]
 bench::figure step_max $step_max
 bench::figure vout_code31 [lindex $rows 31 1]
+bench::figure codes_spare_low $chosen
+bench::figure codes_spare_high [expr {31 - $chosen}]
 
 # trimmed output over temperature, input and load
 bench::set_code $chosen

@@ -65,8 +65,10 @@ close $netlist
 
 array set ::env [list SIGNOFF_DIR $dir SIGNOFF_HEADER [file join $dir header.spice] \
     SIGNOFF_NETLIST [file join $dir cells.spice] SIGNOFF_CORNER $corner \
-    SIGNOFF_VDD $vin SIGNOFF_TEMP $temp]
+    SIGNOFF_VDD $vin SIGNOFF_TEMP $temp BENCH_TABLE 1]
 cd $root
+puts "GUSTR schematic at $corner, $temp C, VIN $vin V"
+puts [format "%-20s %12s %-2s  %s" figure value {} taken]
 if {[catch {exec tclsh [file join $root benches sim.tcl] >@ stdout 2>@ stderr}]} {
     puts stderr "make sim: the simulation failed; see [file join $dir ngspice.log]"
     exit 1

@@ -3,11 +3,12 @@
 * Analog core, trim code as ports
 .subckt gustr_core VIN VSS VOUT EN READY T0 T1 T2 T3 T4
 xbias VIN VSS PD PB gustr_bias
-xref VIN VSS FB N2 PD PB gustr_ref_amp
-xbuf VIN VSS N2 GATE PB gustr_buffer
+xref VIN VSS FB N2 N2R PD PB gustr_ref_amp
+xgain VIN VSS N2 N2R FBD FB N3 SS HOLD PD PB gustr_gain
+xbuf VIN VSS N3 GATE PB gustr_buffer
 xpass VIN GATE VOUT gustr_pass
-xdiv VOUT FB VSS T0 T1 T2 T3 T4 gustr_divider
-xstart VIN VSS VOUT EN PD PB GATE READY gustr_startup
+xdiv VOUT FBD VSS T0 T1 T2 T3 T4 FB HOLD gustr_divider
+xstart VIN VSS VOUT EN PD PB GATE READY SS gustr_startup
 .ends gustr_core
 
 * Macro: core and trim register, the register powered from VOUT

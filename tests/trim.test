@@ -109,5 +109,59 @@ test trim-3.12 {nan in a list} -body {
 test trim-3.13 {target not a number} -body {
     gustr::trim [linear 1.7202 0.005] volts
 } -returnCodes error -result {target (volts) is not a number}
+test trim-3.14 {output in millivolts} -body {
+    gustr::trim_csv [case millivolts.csv]
+} -returnCodes error -match glob -result {*millivolts.csv line 2 (0,1720.2): vout (1720.2) lies outside the plausible 1.0 to 2.5 V*}
+test trim-3.15 {negative output} -body {
+    gustr::trim_csv [case negative_vout.csv]
+} -returnCodes error -match glob -result {*negative_vout.csv line 7 (5,-1.7452): vout (-1.7452) lies outside*}
+test trim-3.16 {half the output, as from a probe on the divider tap} -body {
+    gustr::trim [linear 0.8601 0.0025]
+} -returnCodes error -match glob -result {row 1 (0 0.8601): vout (0.8601) lies outside*}
+test trim-3.17 {an implausible output carries its own error code} -body {
+    catch {gustr::trim_csv [case millivolts.csv]} message options
+    dict get $options -errorcode
+} -result {GUSTR TRIM VALUE 1720.2}
+test trim-3.18 {one code at the input rail} -body {
+    gustr::trim [lreplace [linear 1.7202 0.005] 31 31 {31 3.3}]
+} -returnCodes error -match glob -result {row 32 (31 3.3): vout (3.3) lies outside*}
+
+# Parts that no code trims
+# Each best code misses 1.800 V by 23.1 mV, inside twice the 15 mV window, and a part 0.2 mV
+# inside the window on the same side passes.
+proc range_error {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [list $message [dict get $options -errorcode]]
+    }
+    return "no error, code $message"
+}
+test trim-4.1 {best code above the window} {
+    range_error {gustr::trim_csv [case miss_high.csv]}
+} {{no code trims this part within 1.785 to 1.815 V: best code 0 gives 1.8231 V} {GUSTR TRIM RANGE 0 1.8231}}
+test trim-4.2 {best code below the window} {
+    range_error {gustr::trim_csv [case miss_low.csv]}
+} {{no code trims this part within 1.785 to 1.815 V: best code 31 gives 1.7769 V} {GUSTR TRIM RANGE 31 1.7769}}
+test trim-4.3 {just inside the window at the top} {
+    gustr::trim [linear 1.8148 0.005]
+} 0
+test trim-4.4 {just inside the window at the bottom} {
+    gustr::trim [linear 1.6302 0.005]
+} 31
+test trim-4.5 {falling curve, best code above the window} {
+    range_error {gustr::trim [linear 1.9781 -0.005]}
+} {{no code trims this part within 1.785 to 1.815 V: best code 31 gives 1.8231 V} {GUSTR TRIM RANGE 31 1.8231}}
+test trim-4.6 {window follows the target} {
+    range_error {gustr::trim [linear 1.7731 0.005] 1.750}
+} {{no code trims this part within 1.735 to 1.765 V: best code 0 gives 1.7731 V} {GUSTR TRIM RANGE 0 1.7731}}
+
+# make trim
+set script [file join [file dirname $here] scripts trim.tcl]
+test trim-5.1 {make trim prints the chosen code} {
+    exec tclsh $script [case rising_5mv.csv]
+} 16
+test trim-5.2 {make trim fails a part that no code trims} {
+    list [catch {exec tclsh $script [case miss_high.csv]} message options] $message \
+        [lrange [dict get $options -errorcode] 0 0] [lindex [dict get $options -errorcode] 2]
+} {1 {trim: no code trims this part within 1.785 to 1.815 V: best code 0 gives 1.8231 V} CHILDSTATUS 1}
 
 cleanupTests

@@ -6,7 +6,7 @@ S {}
 E {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -220 0 0 {name=p3 lab=N2}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=N3}
 C {opin.sym} -400 -180 0 0 {name=p4 lab=GATE}
 C {ipin.sym} -400 -140 0 0 {name=p5 lab=PB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=M1[19:0]
@@ -30,8 +30,8 @@ C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=GATE}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -150 0 0 {name=M2
 L=0.5
-W=20
-nf=2
+W=60
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -42,9 +42,9 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {follower, wide for a low VSG; well on GATE keeps the 1.4 V floor at ss} 40 -190 0 0 0.2 0.2 {}
+T {follower, 60 um so that VSG at ss, -40 C leaves N3 at 0.39 V for the cascoded sinks of gustr_gain; well on GATE keeps the 1.4 V floor at ss} 40 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -180 0 0 {name=l5 lab=GATE}
-C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=N2}
+C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=N3}
 C {lab_pin.sym} 20 -120 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -150 0 0 {name=l8 lab=GATE}
 C {capa.sym} 300 -150 0 0 {name=C1

@@ -5,38 +5,40 @@ V {}
 S {}
 E {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VOUT}
-C {opin.sym} -600 -360 0 0 {name=p2 lab=FB}
+C {opin.sym} -600 -360 0 0 {name=p2 lab=FBD}
 C {iopin.sym} -600 -320 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -600 -280 0 0 {name=p4 lab=T0}
 C {ipin.sym} -600 -240 0 0 {name=p5 lab=T1}
 C {ipin.sym} -600 -200 0 0 {name=p6 lab=T2}
 C {ipin.sym} -600 -160 0 0 {name=p7 lab=T3}
 C {ipin.sym} -600 -120 0 0 {name=p8 lab=T4}
+C {opin.sym} -600 -80 0 0 {name=p9 lab=FB}
+C {ipin.sym} -600 -40 0 0 {name=p10 lab=HOLD}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 -400 0 0 {name=RT[11:0]
 L=51.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VOUT,NT[10:0]}
-C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=NT[10:0],FB}
+C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=NT[10:0],FBD}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=VSS}
-T {Rtop, about 298 kOhm in 12 equal units. L sets 1.800 V at code 16 at tt (FB 0.505 V)} 80 -420 0 0 0.3 0.3 {}
+T {Rtop, about 298 kOhm in 12 equal units. L sets 1.800 V at code 16 at tt (FBD 0.505 V)} 80 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=C1 model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 -430 0 0 {name=l4 lab=FB}
+C {lab_pin.sym} 900 -430 0 0 {name=l4 lab=FBD}
 C {lab_pin.sym} 900 -370 0 0 {name=l5 lab=VOUT}
-T {Cff 1.63 pF, zero near 330 kHz with Rtop. Bottom plate (c1) on VOUT keeps its parasitic off FB} 980 -420 0 0 0.3 0.3 {}
+T {Cff 1.63 pF, zero near 330 kHz with Rtop. Bottom plate (c1) on VOUT keeps its parasitic off FBD} 980 -420 0 0 0.3 0.3 {}
 C {capa.sym} 900 -250 0 0 {name=C2
 value=10f
 }
-C {lab_pin.sym} 900 -280 0 0 {name=l6 lab=FB}
+C {lab_pin.sym} 900 -280 0 0 {name=l6 lab=FBD}
 C {lab_pin.sym} 900 -220 0 0 {name=l7 lab=VSS}
-T {FB wire load estimate, 10 fF for about 100 um of met2 to the amplifier input} 980 -270 0 0 0.3 0.3 {}
+T {FBD wire load estimate, 10 fF for about 100 um of met2 to the fast pair} 980 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 -250 0 0 {name=RB[5:0]
 L=37.42
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 -280 0 0 {name=l8 lab=FB,NB[4:0]}
+C {lab_pin.sym} 0 -280 0 0 {name=l8 lab=FBD,NB[4:0]}
 C {lab_pin.sym} 0 -220 0 0 {name=l9 lab=NB[4:0],TAP4}
 C {lab_pin.sym} -20 -250 0 0 {name=l10 lab=VSS}
 T {Rbot fixed part, 109 kOhm in 6 units} 80 -270 0 0 0.3 0.3 {}
@@ -180,3 +182,35 @@ C {lab_pin.sym} 880 500 0 0 {name=l43 lab=T0}
 C {lab_pin.sym} 920 530 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 920 500 0 0 {name=l45 lab=VSS}
 T {Ron 14 Ohm at ff 125 C, 3.3% of the LSB unit} 980 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -400 0 0 {name=RF[15:0]
+L=200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1800 -430 0 0 {name=l100 lab=FBD,RF_N[14:0]}
+C {lab_pin.sym} 1800 -370 0 0 {name=l101 lab=RF_N[14:0],FB}
+C {lab_pin.sym} 1780 -400 0 0 {name=l102 lab=VSS}
+T {Filter resistor R_f, 3 MOhm in 16 units: with C_f a corner near 5 kHz, so FB carries only the slow part of VOUT} 1880 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -250 0 0 {name=CF model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -280 0 0 {name=l103 lab=FB}
+C {lab_pin.sym} 1800 -220 0 0 {name=l104 lab=VSS}
+T {Filter capacitor C_f, 9.8 pF. Top plate on FB, bottom plate to VSS} 1880 -270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -100 0 0 {name=MH
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -130 0 0 {name=l105 lab=FBD}
+C {lab_pin.sym} 1780 -100 0 0 {name=l106 lab=HOLD}
+C {lab_pin.sym} 1820 -70 0 0 {name=l107 lab=FB}
+C {lab_pin.sym} 1820 -100 0 0 {name=l108 lab=VSS}
+T {Hold switch across R_f: ties FB to FBD while the slow path is saturated, so the filter cannot wind up. VDS is near zero in regulation, so its leakage does not matter} 1880 -120 0 0 0.3 0.3 {}

@@ -12,6 +12,7 @@ C {opin.sym} -400 -140 0 0 {name=p5 lab=PD}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=PB}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=GATE}
 C {opin.sym} -400 -20 0 0 {name=p8 lab=READY}
+C {opin.sym} -400 20 0 0 {name=p9 lab=SS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1
 L=2
 W=1
@@ -236,7 +237,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 T {replica share against the reference} 640 180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 220 0 1 {name=l45 lab=clamp}
+C {lab_pin.sym} 620 220 0 1 {name=l45 lab=SS}
 C {lab_pin.sym} 580 250 0 0 {name=l46 lab=replica}
 C {lab_pin.sym} 620 280 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 620 250 0 1 {name=l48 lab=VSS}
@@ -257,7 +258,7 @@ spiceprefix=X
 T {2 uA reference sets the 35 mA limit} 940 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 220 0 1 {name=l49 lab=VIN}
 C {lab_pin.sym} 880 250 0 0 {name=l50 lab=PB}
-C {lab_pin.sym} 920 280 0 1 {name=l51 lab=clamp}
+C {lab_pin.sym} 920 280 0 1 {name=l51 lab=SS}
 C {lab_pin.sym} 920 250 0 1 {name=l52 lab=VIN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 250 0 0 {name=MP8
 L=0.5
@@ -275,7 +276,7 @@ spiceprefix=X
 }
 T {GATE pull-up, 2 mA against the follower sink} 1240 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 220 0 1 {name=l53 lab=VIN}
-C {lab_pin.sym} 1180 250 0 0 {name=l54 lab=clamp}
+C {lab_pin.sym} 1180 250 0 0 {name=l54 lab=SS}
 C {lab_pin.sym} 1220 280 0 1 {name=l55 lab=GATE}
 C {lab_pin.sym} 1220 250 0 1 {name=l56 lab=VIN}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 250 0 0 {name=MN4
@@ -293,13 +294,13 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 T {PD turns MP8 fully on and holds GATE at VIN} 1540 180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 220 0 1 {name=l57 lab=clamp}
+C {lab_pin.sym} 1520 220 0 1 {name=l57 lab=SS}
 C {lab_pin.sym} 1480 250 0 0 {name=l58 lab=PD}
 C {lab_pin.sym} 1520 280 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1520 250 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 250 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {0.2 pF Miller capacitor damps the clamp loop} 1840 180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1800 220 0 1 {name=l61 lab=clamp}
+C {lab_pin.sym} 1800 220 0 1 {name=l61 lab=SS}
 C {lab_pin.sym} 1800 280 0 1 {name=l62 lab=GATE}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 250 0 0 {name=MP9
 L=2

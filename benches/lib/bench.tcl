@@ -50,7 +50,7 @@ proc bench::start {deck} {
     variable log
     set dir [file dirname $deck]
     set init [open [file join $dir .spiceinit] w]
-    puts $init "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
+    puts $init "set num_threads=1\nset noaskquit\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
     close $init
     set log [open [file join $dir ngspice.log] w]
     set here [pwd]
@@ -76,7 +76,10 @@ proc bench::command {lines} {
     while {[gets $spice line] >= 0} {
         puts $log $line
         if {[string match "*$marker*" $line]} {
-            if {[regexp -nocase {error|failed|not found|singular|timestep too small} $text]} {
+            # A failed gmin step that a later step recovers is only a warning;
+            # an operating point that stays unsolved ends in an error or an abort.
+            set checked [regsub -all -line {^Warning: (Dynamic|True) gmin stepping failed$} $text {}]
+            if {[regexp -nocase {error|failed|not found|singular|timestep too small|aborted} $checked]} {
                 error "ngspice: [string trim $text]"
             }
             return $text
@@ -103,8 +106,18 @@ proc bench::value {text name} {
     return $number
 }
 
-proc bench::figure {name number} {
-    puts [format "%s = %.6g" $name $number]
+# Figures print as 'name = value' for signoff. make sim sets BENCH_TABLE to get a
+# table with each figure's unit and when it was taken.
+proc bench::figure {name number {unit {}} {taken {}}} {
+    if {[table_mode]} {
+        puts [format "%-20s %12.6g %-2s  %s" $name $number $unit $taken]
+    } else {
+        puts [format "%s = %.6g" $name $number]
+    }
+}
+
+proc bench::table_mode {} {
+    return [expr {[info exists ::env(BENCH_TABLE)] && $::env(BENCH_TABLE) ne ""}]
 }
 
 # Regulator with its code driven by kit buffers, for DC runs
@@ -144,6 +157,8 @@ proc bench::search_codes {} {
 }
 
 # The production procedure picks the code from the file a tester would write.
+# A part that no code trims keeps its closest code, so that the rows judge the
+# figures it really gives.
 proc bench::choose_code {rows path} {
     set csv [open $path w]
     puts $csv "code,vout"
@@ -151,5 +166,95 @@ proc bench::choose_code {rows path} {
         puts $csv [format "%d,%.6f" {*}$row]
     }
     close $csv
-    return [gustr::trim_csv $path]
+    try {
+        return [gustr::trim_csv $path]
+    } trap {GUSTR TRIM RANGE} {message options} {
+        puts "note: $message"
+        return [lindex [dict get $options -errorcode] 3]
+    }
+}
+
+# Corner's code, searched at 27 C in a process of its own as a tester would
+proc bench::corner_code {dir} {
+    file mkdir [file join $dir search]
+    set deck [file join $dir search search.sp]
+    write_deck $deck "GUSTR trim search" $bench::dc_circuit
+    start $deck
+    try {
+        set rows [search_codes]
+    } finally {
+        stop
+    }
+    return [choose_code $rows [file join $dir codes.csv]]
+}
+
+# Trim pins from kit buffers on VOUT, as the integrator's 1.8 V logic drives them.
+# TRIM_LD pulses 100 ns high at each of ld_times. offer {code from to} puts another
+# code on TRIM_D for a while.
+proc bench::trim_pins {code ld_times {offer {}}} {
+    set text {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {1.8 * (($code >> $bit) & 1)}]
+        set points [list 0 $level]
+        if {[llength $offer] == 3} {
+            lassign $offer other from to
+            set other [expr {1.8 * (($other >> $bit) & 1)}]
+            lappend points $from $level [expr {$from + 10e-9}] $other $to $other [expr {$to + 10e-9}] $level
+        }
+        append text "vd$bit d${bit}_src 0 pwl($points)\n"
+        append text "rd$bit d${bit}_src d${bit}_in 1k\n"
+        append text "xd$bit d${bit}_in 0 0 vout vout d$bit sky130_fd_sc_hd__buf_2\n"
+    }
+    set edges {0 0}
+    foreach t $ld_times {
+        lappend edges $t 0 [expr {$t + 2e-9}] 1.8 [expr {$t + 100e-9}] 1.8 [expr {$t + 102e-9}] 0
+    }
+    append text "vld ld_src 0 pwl($edges)\nrld ld_src ld_in 1k\n"
+    append text "xld ld_in 0 0 vout vout ld sky130_fd_sc_hd__buf_2\n"
+    return $text
+}
+
+# First short run: when READY rises, or an empty string if it stays low.
+# The run stops at the rise.
+proc bench::ready_rise {deck title circuit temp length} {
+    write_deck $deck $title $circuit
+    start $deck
+    command "option temp=$temp
+save v(ready)
+stop when v(ready) > 0.9
+tran 50n $length 0 100n"
+    if {[measure "max v(ready)"] <= 0.9} {
+        stop
+        return {}
+    }
+    set rise [measure "when v(ready)=0.9 rise=1"]
+    stop
+    return $rise
+}
+
+# One tran measure, for example 'max v(vout) from=0 to=700u'
+proc bench::measure {spec} {
+    set text [command "meas tran bench_value $spec\nprint bench_value"]
+    return [value $text bench_value]
+}
+
+# Code held by the trim register, read from the trim nets
+proc bench::held_code {at} {
+    set code 0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {[measure "find v(xdut.t$bit) at=$at"] > 0.9} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
+# Time from start after which VOUT stays within 2% of final. Empty when final is no
+# valid output, because a regulator that never starts holds still as well.
+proc bench::settle_time {final start} {
+    if {$final < 1.728 || $final > 1.872} {
+        return {}
+    }
+    command "let band = abs(v(vout) - $final) - [expr {0.02 * $final}]"
+    return [expr {[measure "when band=0 cross=last"] - $start}]
 }

@@ -5,22 +5,28 @@ package require csv
 
 namespace eval gustr {
     namespace export trim trim_csv read_csv
+
+    # Outputs outside this range are a wrong unit (1800 for mV) or a bad measurement.
+    variable plausible {1.0 2.5}
 }
 
 # Pick the code whose output is closest to target.
 # rows is a list of {code vout}, one for each of the codes 0 to 31 in any order.
-proc gustr::trim {rows {target 1.800}} {
+# A part that no code brings within tolerance of target fails with the error code
+# {GUSTR TRIM RANGE code vout}, which carries the closest code and its output.
+# An output outside the plausible range fails with {GUSTR TRIM VALUE vout}.
+proc gustr::trim {rows {target 1.800} {tolerance 0.015}} {
     set records {}
     set number 0
     foreach row $rows {
         incr number
         lappend records [list "row $number" $row $row]
     }
-    return [Choose $records $target]
+    return [Choose $records $target $tolerance]
 }
 
-proc gustr::trim_csv {path {target 1.800}} {
-    return [Choose [read_csv $path] $target]
+proc gustr::trim_csv {path {target 1.800} {tolerance 0.015}} {
+    return [Choose [read_csv $path] $target $tolerance]
 }
 
 # Read a code,vout file into records of {where text fields}.
@@ -45,10 +51,15 @@ proc gustr::read_csv {path} {
     return $records
 }
 
-proc gustr::Choose {records target} {
+proc gustr::Choose {records target tolerance} {
+    variable plausible
     if {![IsNumber $target]} {
         error "target ($target) is not a number"
     }
+    if {![IsNumber $tolerance] || $tolerance <= 0} {
+        error "tolerance ($tolerance) must be a positive number"
+    }
+    lassign $plausible lowest highest
 
     # Check rows
     set vouts [dict create]
@@ -68,6 +79,10 @@ proc gustr::Choose {records target} {
         }
         if {![IsNumber $vout]} {
             error "$place: vout ($vout) is not a number"
+        }
+        if {$vout < $lowest || $vout > $highest} {
+            throw [list GUSTR TRIM VALUE $vout] \
+                "$place: vout ($vout) lies outside the plausible $lowest to $highest V (values are in volts)"
         }
         set code [scan $code %d]
         if {[dict exists $places $code]} {
@@ -93,6 +108,14 @@ proc gustr::Choose {records target} {
             set best $code
             set best_distance $distance
         }
+    }
+
+    # Window
+    if {$best_distance > $tolerance + 1e-12} {
+        set vout [dict get $vouts $best]
+        throw [list GUSTR TRIM RANGE $best $vout] [format \
+            "no code trims this part within %.3f to %.3f V: best code %d gives %.4f V" \
+            [expr {$target - $tolerance}] [expr {$target + $tolerance}] $best $vout]
     }
     return $best
 }

@@ -33,3 +33,53 @@ Each entry is a failure met while building the first cut, with its cause and the
 **Nested includes.** ngspice resolves an `.include` inside an included file against the deck's folder, not the including file's, so `spice/gustr.spice` could not find the trim register when included from a deck elsewhere. The command benches write project files into their decks in place, and the plain decks name files from the project root, as signoff resolves them.
 
 **A deck parameter named `ln`** clashes with ngspice's ln() function and shows up as "Undefined parameter [swx_nrds]" inside the kit's models. Such names are avoided.
+
+## The two-path loop
+
+The loop now meets at N3 in gustr_gain. The reference stage is two matched PMOS diodes, one on the enhancement branch (N2) and one on the native branch (N2R), so N2 minus N2R is a logarithm of the current ratio and the gain from FB to N2 is the ratio of the two slope factors (0.80 to 0.99 over the corners). A slow NMOS pair compares N2 with N2R. A fast PMOS pair takes FBD against FB, the voltage across the filter resistor R_f (3 MΩ with 9.8 pF, a corner near 5 kHz). Both pairs run from a weak-inversion constant-gm cell whose resistor is the same res_high_po as N3's 1.5 MΩ load to VIN, and both are used differentially, so neither adds a standing current to N3 at balance. The slow side copies are 1:3 and the fast ones 1:1, which puts the doublet ratio m near 3.
+
+### Loop budget per corner
+
+From `signoff sim signoff/gustr.toml stability --corner C` on the schematic, code 16, at each corner's own temperature and supply. Gains are from VOUT to GATE, the fast one read at the unity-gain frequency. ε is printed by the psrr bench (`signoff sim signoff/gustr.toml psrr --corner C`) with VOUT held by 1 F.
+
+| Figure | tt, 27 °C, 3.3 V | ss, -40 °C, 3.0 V | ff, 125 °C, 3.6 V |
+|---|---|---|---|
+| branch current at 20 mA | 1.70 µA | 14 nA | 51 µA |
+| g_e (12 units) | 30.8 µS | 0.33 µS | 717 µS |
+| C_gd of the enhancement array | 0.385 pF | 0.364 pF | 0.648 pF |
+| its zero, g_e/(2π C_gd) | 12.8 MHz | 144 kHz | 176 MHz |
+| N2 pole | 64 MHz | 0.86 MHz | above 100 MHz |
+| gain_dc at 20 mA | 21.8 | 17.7 | 22.6 |
+| gain_fast at 20 mA | 7.8 | 6.1 | 7.8 |
+| doublet ratio m at 20 mA | 2.8 | 2.9 | 2.9 |
+| f_u at 20 mA / 0.1 mA | 108 kHz / 4.8 kHz | 94 kHz / 4.7 kHz | 99 kHz / 4.1 kHz |
+| phase margin at 20 mA / 0.1 mA | 91.5° / 62.8° | 96.6° / 60.3° | 89.3° / 65.7° |
+| ε at 10 kHz | 0.117 | 0.432 | 0.055 |
+
+The enhancement device's zero is now outside the loop's high-frequency path, so at ss it sits only 1.5 times above f_u without harm. The N2 pole figure at ff is above the bench's range because the diode carries 51 µA there.
+
+### Failures on the way, with cause and fix
+
+**A ratio load at the mirror output limited N2's swing.** The first version kept the PMOS mirror and put a PMOS diode at its output beside the native (a 3:1 native ratio). Below balance the diode can only take up the native current, so N2 could fall at most n·kT/q·ln 3 (about 38 mV) below N2R, and the FB to N2 gain fell from 1.6 at balance to 0.71 at tt, 20 mA once the slow pair needed an offset. It also ranged from 1.7 (ss) to 7.7 (ff) because the diode left weak inversion at ff. The mirror output was replaced by a second diode of the same size on the native branch, which is N2R.
+
+**The constant-gm cell stuck at 10 µA.** The start-up pull-up (W = 2 µm, L = 2 µm from PB) beat its release device, and the kick device kept pulling the PMOS mirror, so the cell ran at 10 µA instead of 1.3 µA. The pull-up is now W = 1 µm, L = 8 µm and the release device 10 µm wide.
+
+**N3 did not follow VIN.** With plain NMOS sinks at N3 the psrr deck printed 20 dB at ss. N3 sits at 0.39 V at ss, -40 °C, 20 mA, and the sinks' output conductance (60 to 80 nS each there) took 25 to 70% of the VIN ripple off N3. The sinks now share one cascode (NS about 0.2 V), the two copies that cross between VIN- and VSS-referred nodes have cascodes of their own, the constant-gm mirrors are 8 µm long, and the follower is 60 µm wide so that N3 sits 60 mV higher. At ss the open-loop share ε is still 0.43, see psrr_10k below.
+
+**Narrow cascodes broke 125 °C.** Narrowing the reference cascodes to 10 µm (to take capacitance off N2) put the enhancement drain in triode at ff, 125 °C with 51 µA per branch, and VOUT at 1 mA fell 135 mV from 27 to 125 °C. They are back at 40 µm.
+
+**The filter wound up.** Without the switch across R_f the start-up run peaked at 2.4 to 2.9 V and was still at 2.0 to 2.5 V after 400 µs at every corner. Closing the switch while READY was low was not enough (1.93 to 2.65 V), because READY rises at 1.3 V and VOUT still has 0.5 V to go. HOLD is now raised while the slow pair's N2R side carries less than half its balance current or the soft-start clamp (SS from gustr_startup) is engaged. At tt this gives a load-step run whose start-up settles by 290 µs (1.786 V at code 16). At ss, -40 °C the slow pair leaves the detector's window before FB has caught up, and the load-step run still reads 2.008 V at 290 µs.
+
+**The inrush limit lost against the wider follower.** With the 60 µm follower and N3 at its floor, the GATE clamp no longer holds the pass: the re-enable run draws 86 mA at tt and the start-up run 75 mA at tt, -40 °C, 3.6 V.
+
+### Ripple rejection at ss, three attempts
+
+The psrr row needs 35 dB at 10 kHz. Each attempt is a run of the psrr deck on the netlists of that step.
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | cascoded sinks at N3, follower 60 µm | 36.4 dB | 22.8 dB | 24.4 dB |
+| 2 | long constant-gm mirrors and slow tail, cascoded crossing copies | 33.5 dB | 17.9 dB | 34.2 dB |
+| 3 | fixed sink from the constant-gm cell, reference cascodes back at 40 µm, narrow slow pair | 36.7 dB | 24.5 dB | 41.7 dB |
+
+At ss the branch current is 14 nA, so N2 and N2R are high-impedance nodes (1/g about 1 MΩ). Their VIN ripple differs by 1.3% at 10 kHz and 9.7% at 100 kHz, through the ground-referred capacitance of each node against the two branches' different currents, and the slow path amplifies that difference about a hundred times into N3. A fix needs either more native current at ss (with a matching enhancement array, several millimetres) or a slow path that is filtered before N2 and N2R reach the pair. Neither is built yet.
