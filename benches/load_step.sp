@@ -2,11 +2,13 @@
 .include spice/gustr.spice
 .include benches/pins_idle.spice
 
+* The transient starts from the operating point with EN high, so the step
+* finds a settled loop and not the tail of a soft start.
 vsup sup 0 {vdd}
 rsup sup vin 0.1
-ven en_src 0 pwl(0 0 5u 0 5.1u {vdd})
+ven en_src 0 {vdd}
 ren en_src en 1k
-iload vout 0 pwl(0 0.1m 300u 0.1m 301u 20m 400u 20m 401u 0.1m)
+iload vout 0 pwl(0 0.1m 100u 0.1m 101u 20m 200u 20m 201u 0.1m)
 cout vout cesr 1u
 resr cesr cesl 10m
 lesl cesl 0 1n
@@ -17,20 +19,23 @@ xpins vout 0 d4 d3 d2 d1 d0 ld pins_idle
 .control
 set num_threads=1
 save v(vout)
-tran 20n 500u 0 20n
+tran 20n 300u 0 20n
 
 * deviation from the level settled just before each edge
-meas tran before_rise avg v(vout) from=290u to=300u
-meas tran low_rise min v(vout) from=300u to=400u
-meas tran high_rise max v(vout) from=300u to=400u
-meas tran before_fall avg v(vout) from=390u to=400u
-meas tran low_fall min v(vout) from=400u to=500u
-meas tran high_fall max v(vout) from=400u to=500u
+meas tran before_rise avg v(vout) from=90u to=100u
+meas tran low_rise min v(vout) from=100u to=200u
+meas tran high_rise max v(vout) from=100u to=200u
+meas tran before_fall avg v(vout) from=190u to=200u
+meas tran low_fall min v(vout) from=200u to=300u
+meas tran high_fall max v(vout) from=200u to=300u
+meas tran drift avg v(vout) from=0 to=10u
 let dv_rise = max(before_rise-low_rise, high_rise-before_rise)
 let dv_fall = max(before_fall-low_fall, high_fall-before_fall)
 let dv = max(dv_rise, dv_fall)
+let start_drift = drift-before_rise
 echo "dv_rise = $&dv_rise"
 echo "dv_fall = $&dv_fall"
 echo "dv = $&dv"
+echo "start_drift = $&start_drift"
 .endc
 .end

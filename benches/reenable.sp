@@ -19,11 +19,13 @@ xpins vout 0 d4 d3 d2 d1 d0 ld pins_idle
 
 .control
 set num_threads=1
+* At the default reltol the kit set flip-flop of bit 4 lost its bit as READY rose at ss
+option reltol=1e-4
 save v(vout) i(vsup)
-tran 20n 150u 0 50n
+tran 20n 500u 0 50n
 let iin = -i(vsup)
-meas tran vout_peak max v(vout) from=2u to=150u
-meas tran i_peak max iin from=2u to=150u
-meas tran vout_end avg v(vout) from=140u to=150u
+meas tran vout_peak max v(vout) from=2u to=500u
+meas tran i_peak max iin from=2u to=500u
+meas tran vout_end avg v(vout) from=450u to=500u
 .endc
 .end

@@ -19,7 +19,7 @@ xgain vin_gain 0 n2 n2r fbd fb n3g ss hold pd pb gustr_gain
 xbuf vin_buf 0 n3b gate pb gustr_buffer
 xpass vin gate vout gustr_pass
 xdiv vout fbd 0 t0 t1 t2 t3 t4 fb hold gustr_divider
-xstart vin 0 vout en pd pb gate ready ss gustr_startup
+xstart vin 0 vout en pd pb gate ready ss fbd gustr_startup
 xcode vout 0 t0 t1 t2 t3 t4 code_drive code=16
 vamp_gain vin vin_gain 0
 vamp_buf vin vin_buf 0
@@ -33,9 +33,15 @@ set num_threads=1
 op
 
 * operating point: branch current from the enhancement-side diode, g_e and C_gd of the 12 units
-let i_branch = @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
-let g_e = 12*@m.xref.xm5_0.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let c_gd = 12*(@m.xref.xm5_0.msky130_fd_pr__nfet_g5v0d10v5[cgdo] - @m.xref.xm5_0.msky130_fd_pr__nfet_g5v0d10v5[cgd])
+* The extracted core names one finger of each probed device after the schematic
+* device (layout/probe_names.tcl). Every reading is scaled by the whole device's
+* width over the probed one's, which is 1 for the schematic's own devices.
+let mirror_scale = 100u/@m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[w]
+let cascode_scale = 40u/@m.xref.xm3b.msky130_fd_pr__nfet_g5v0d10v5[w]
+let enh_scale = 1200u/@m.xref.xm5_0.msky130_fd_pr__nfet_g5v0d10v5[w]
+let i_branch = mirror_scale*@m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let g_e = enh_scale*@m.xref.xm5_0.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let c_gd = enh_scale*(@m.xref.xm5_0.msky130_fd_pr__nfet_g5v0d10v5[cgdo] - @m.xref.xm5_0.msky130_fd_pr__nfet_g5v0d10v5[cgd])
 let zero_enh_hz = g_e/(2*pi*c_gd)
 let i_gain = i(vamp_gain)
 let i_follower = i(vamp_buf)
@@ -49,9 +55,10 @@ echo "zero_enh_hz = $&zero_enh_hz"
 echo "i_gain = $&i_gain"
 echo "i_follower = $&i_follower"
 
-* N2 pole from the operating point: the diode's gm over the node's gate and drain capacitance
-let g_n2 = @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let c_n2 = @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xref.xm3b.msky130_fd_pr__nfet_g5v0d10v5[cdd] + @m.xgain.xmsb.msky130_fd_pr__nfet_g5v0d10v5[cgg] + 20f
+* N2 pole from the operating point: the diode's gm over the node's gate and drain
+* capacitance, plus 20 fF for the wire from the core to gustr_gain
+let g_n2 = mirror_scale*(@m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds])
+let c_n2 = mirror_scale*@m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + cascode_scale*@m.xref.xm3b.msky130_fd_pr__nfet_g5v0d10v5[cdd] + @m.xgain.xmsb.msky130_fd_pr__nfet_g5v0d10v5[cgg] + 20f
 let pole_n2_hz = g_n2/(2*pi*c_n2)
 echo "pole_n2_hz = $&pole_n2_hz"
 

@@ -53,9 +53,9 @@ set deck [file join $dir startup.sp]
 bench::write_deck $deck "GUSTR start-up on a 10 us input ramp at 1 mA" \
     [circuit $vdd [bench::trim_pins $pins_code $loads]]
 bench::start $deck
-# The sim bench tightens reltol for the kit flip-flops, but here that makes a 125 C run
-# four times longer. A load lost at the default reltol fails the run on the held code below.
+# At the default reltol the kit set flip-flop lost its bit after the load at tt, 125 C, 3.6 V
 bench::command "option temp=$temp
+option reltol=1e-4
 save v(vout) i(vsup) v(ready) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
 tran 50n 700u 0 100n"
 

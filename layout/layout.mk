@@ -22,6 +22,7 @@ layout-drc:
 # netgen exits 0 on a mismatch, so the verdict is read from its report
 layout-lvs: layout-drc $(LAYOUT_REFERENCE)
 	$(LAYOUT_MAGIC) layout/extract.tcl > $(LAYOUT_DIR)/extract.log 2>&1
+	tclsh layout/probe_names.tcl $(LAYOUT_DIR)/gustr_ref_amp.pex.spice $(LAYOUT_DIR)/gustr_ref_amp.sim.spice
 	cp $(LAYOUT_REFERENCE) $(LAYOUT_DIR)/ref_amp_schematic.spice
 	cd $(LAYOUT_DIR) && $(PYTHON_EXE) $(CURDIR)/layout/lvs_prep.py ref_amp_schematic.spice \
 		gustr_ref_amp.lvs.spice ref_amp_reference.spice gustr_ref_amp.lvs_match.spice

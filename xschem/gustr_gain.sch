@@ -405,8 +405,8 @@ C {lab_pin.sym} 1220 230 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l83 lab=VSS}
 T {slow pair tail, two units} 1240 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=MSA
-L=1
-W=10
+L=4
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -422,10 +422,10 @@ C {lab_pin.sym} 1220 370 0 0 {name=l84 lab=DS}
 C {lab_pin.sym} 1180 400 0 0 {name=l85 lab=N2R}
 C {lab_pin.sym} 1220 430 0 0 {name=l86 lab=TS}
 C {lab_pin.sym} 1220 400 0 0 {name=l87 lab=VSS}
-T {slow pair, N2R side, narrow to keep its gate load off N2R} 1240 360 0 0 0.2 0.2 {}
+T {slow pair, N2R side: 160 um2 keeps its offset near 1 mV, since it sets the untrimmed spread} 1240 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 600 0 0 {name=MSB
-L=1
-W=10
+L=4
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -754,7 +754,7 @@ C {lab_pin.sym} 2420 770 0 0 {name=l155 lab=VIN}
 C {lab_pin.sym} 2380 800 0 0 {name=l156 lab=SB}
 C {lab_pin.sym} 2420 830 0 0 {name=l157 lab=HOLD}
 C {lab_pin.sym} 2420 800 0 0 {name=l158 lab=VIN}
-T {HOLD is SB NAND SS: raised when side A is low or the soft-start clamp is engaged} 2440 760 0 0 0.2 0.2 {}
+T {HOLD is a NAND of SB, SB2 and SS: raised when either side is low or the soft-start clamp is engaged} 2440 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -600 0 0 {name=MHQ
 L=0.5
 W=4
@@ -790,7 +790,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3020 -430 0 0 {name=l163 lab=HOLD}
 C {lab_pin.sym} 2980 -400 0 0 {name=l164 lab=SB}
-C {lab_pin.sym} 3020 -370 0 0 {name=l165 lab=HN}
+C {lab_pin.sym} 3020 -370 0 0 {name=l165 lab=HN2}
 C {lab_pin.sym} 3020 -400 0 0 {name=l166 lab=VSS}
 T {HOLD pull-down, side A in range} 3040 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -200 0 0 {name=MHM
@@ -907,3 +907,79 @@ C {lab_pin.sym} 2980 800 0 0 {name=l188 lab=PDB}
 C {lab_pin.sym} 3020 830 0 0 {name=l189 lab=NP}
 C {lab_pin.sym} 3020 800 0 0 {name=l190 lab=VIN}
 T {power-down: PMOS mirror off} 3040 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -600 0 0 {name=MSQ[1:0]
+L=4
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -570 0 0 {name=l191 lab=SB2}
+C {lab_pin.sym} 3580 -600 0 0 {name=l192 lab=DT}
+C {lab_pin.sym} 3620 -630 0 0 {name=l193 lab=VIN}
+C {lab_pin.sym} 3620 -600 0 1 {name=l194 lab=VIN}
+T {second detector: twice side B's current} 3640 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 -400 0 0 {name=MSK2
+L=8
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -430 0 0 {name=l195 lab=SB2}
+C {lab_pin.sym} 3580 -400 0 0 {name=l196 lab=TR}
+C {lab_pin.sym} 3620 -370 0 0 {name=l197 lab=VSS}
+C {lab_pin.sym} 3620 -400 0 1 {name=l198 lab=VSS}
+T {against one tail unit, so SB2 falls when side B drops below half of balance, as it does while the soft-start target holds FBD above balance} 3640 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -200 0 0 {name=MHP2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -170 0 0 {name=l199 lab=HOLD}
+C {lab_pin.sym} 3580 -200 0 0 {name=l200 lab=SB2}
+C {lab_pin.sym} 3620 -230 0 0 {name=l201 lab=VIN}
+C {lab_pin.sym} 3620 -200 0 1 {name=l202 lab=VIN}
+T {HOLD pull-up, side B low} 3640 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 0 0 0 {name=MHN2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -30 0 0 {name=l203 lab=HN2}
+C {lab_pin.sym} 3580 0 0 0 {name=l204 lab=SB2}
+C {lab_pin.sym} 3620 30 0 0 {name=l205 lab=HN}
+C {lab_pin.sym} 3620 0 0 1 {name=l206 lab=VSS}
+T {HOLD pull-down, side B in range} 3640 -40 0 0 0.2 0.2 {}

@@ -511,3 +511,216 @@ C {lab_pin.sym} 2420 470 0 1 {name=l103 lab=READY}
 C {lab_pin.sym} 2380 500 0 0 {name=l104 lab=sense_b}
 C {lab_pin.sym} 2420 530 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 2420 500 0 1 {name=l106 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=MRC
+L=20
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {ramp current, about 1/35 of a PB unit (20 to 40 nA over the corners): the L=20 keeps the ramp capacitor small} 40 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 770 0 1 {name=l107 lab=VIN}
+C {lab_pin.sym} -20 800 0 0 {name=l108 lab=PB}
+C {lab_pin.sym} 20 830 0 1 {name=l109 lab=GC}
+C {lab_pin.sym} 20 800 0 1 {name=l110 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 800 0 0 {name=MRS
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {the ramp pauses while the current clamp is engaged, so the target never runs ahead of a clamped output} 340 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 770 0 1 {name=l111 lab=GC}
+C {lab_pin.sym} 280 800 0 0 {name=l112 lab=SSB}
+C {lab_pin.sym} 320 830 0 1 {name=l113 lab=G}
+C {lab_pin.sym} 320 800 0 1 {name=l114 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 800 0 0 {name=MIP
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {SS inverter, PMOS strong: trips near 2.3 V, between the engaged (1.5 V) and idle (VIN) clamp} 640 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 770 0 1 {name=l115 lab=VIN}
+C {lab_pin.sym} 580 800 0 0 {name=l116 lab=SS}
+C {lab_pin.sym} 620 830 0 1 {name=l117 lab=SSB}
+C {lab_pin.sym} 620 800 0 1 {name=l118 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 800 0 0 {name=MIN
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {weak NMOS of the SS inverter} 940 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 770 0 1 {name=l119 lab=SSB}
+C {lab_pin.sym} 880 800 0 0 {name=l120 lab=SS}
+C {lab_pin.sym} 920 830 0 1 {name=l121 lab=VSS}
+C {lab_pin.sym} 920 800 0 1 {name=l122 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 800 0 0 {name=MRR
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {resets the ramp while powered down} 1240 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 770 0 1 {name=l123 lab=G}
+C {lab_pin.sym} 1180 800 0 0 {name=l124 lab=PD}
+C {lab_pin.sym} 1220 830 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 1220 800 0 1 {name=l126 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=CR model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+T {3.5 pF ramp capacitor: G rises at 6 to 11 V/ms over the corners} 1540 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 770 0 1 {name=l127 lab=G}
+C {lab_pin.sym} 1500 830 0 1 {name=l128 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=MRT
+L=2
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {tail, 12 PB units (10 to 14 uA): above the 8 uA that holds the target at 0 V with the divider at res low} 40 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1070 0 1 {name=l129 lab=VIN}
+C {lab_pin.sym} -20 1100 0 0 {name=l130 lab=PB}
+C {lab_pin.sym} 20 1130 0 1 {name=l131 lab=TT}
+C {lab_pin.sym} 20 1100 0 1 {name=l132 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1100 0 0 {name=MRW
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {tail switch: opens once G passes VIN less a threshold, so the finished ramp draws nothing} 340 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1070 0 1 {name=l133 lab=TT}
+C {lab_pin.sym} 280 1100 0 0 {name=l134 lab=G}
+C {lab_pin.sym} 320 1130 0 1 {name=l135 lab=TS}
+C {lab_pin.sym} 320 1100 0 1 {name=l136 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1100 0 0 {name=MRA
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {soft-start side: its share of the tail lifts FBD and so holds the target below the final output} 640 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1070 0 1 {name=l137 lab=TSA}
+C {lab_pin.sym} 580 1100 0 0 {name=l138 lab=G}
+C {lab_pin.sym} 620 1130 0 1 {name=l139 lab=FBD}
+C {lab_pin.sym} 620 1100 0 1 {name=l140 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1100 0 0 {name=MRB
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {the other side, at the NMOS diode voltage: the ramp window sits near 0.9 V of G whatever VIN} 940 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1070 0 1 {name=l141 lab=TSB}
+C {lab_pin.sym} 880 1100 0 0 {name=l142 lab=bias}
+C {lab_pin.sym} 920 1130 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 920 1100 0 1 {name=l144 lab=VIN}
+C {iopin.sym} -400 60 0 0 {name=p10 lab=FBD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1100 0 0 {name=RDA
+L=55
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1200 1070 0 0 {name=l145 lab=TS}
+C {lab_pin.sym} 1200 1130 0 0 {name=l146 lab=TSA}
+C {lab_pin.sym} 1180 1100 0 0 {name=l147 lab=VSS}
+T {50 kOhm degeneration: with 6 uA at the hand-over it spreads the target's rise over about 1 V of G, so the output ramps at 11 to 16 mA into 1 uF and not at the clamp} 1240 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1100 0 0 {name=RDB
+L=55
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1500 1070 0 0 {name=l148 lab=TS}
+C {lab_pin.sym} 1500 1130 0 0 {name=l149 lab=TSB}
+C {lab_pin.sym} 1480 1100 0 0 {name=l150 lab=VSS}
+T {the same on the other side, so that the pair stays symmetric} 1540 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 800 0 0 {name=MRY
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {disarms the clamp once READY is high: the replica's mismatch puts its limit as low as 15 mA at 125 C, under a full load} 1840 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 770 0 1 {name=l151 lab=replica}
+C {lab_pin.sym} 1780 800 0 0 {name=l152 lab=READY}
+C {lab_pin.sym} 1820 830 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 1820 800 0 1 {name=l154 lab=VSS}

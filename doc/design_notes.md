@@ -70,6 +70,12 @@ The enhancement device's zero is now outside the loop's high-frequency path, so 
 
 **The filter wound up.** Without the switch across R_f the start-up run peaked at 2.4 to 2.9 V and was still at 2.0 to 2.5 V after 400 µs at every corner. Closing the switch while READY was low was not enough (1.93 to 2.65 V), because READY rises at 1.3 V and VOUT still has 0.5 V to go. HOLD is now raised while the slow pair's N2R side carries less than half its balance current or the soft-start clamp (SS from gustr_startup) is engaged. At tt this gives a load-step run whose start-up settles by 290 µs (1.786 V at code 16). At ss, -40 °C the slow pair leaves the detector's window before FB has caught up, and the load-step run still reads 2.008 V at 290 µs.
 
+**The soft start let the output run ahead of the loop.** The first soft start was the GATE current clamp alone, and the loop took over only near the final output with N3 at its floor. At ss, -40 °C the start-up overshot to 1.979 V and the load-step run still read 2.008 V at 290 µs. gustr_startup now ramps the loop's target instead. A tail of 12 bias units is steered by a PMOS pair between FBD and VSS. One gate sits on a 3.5 pF capacitor (G) charged by 20 to 40 nA, the other at an NMOS diode voltage. The share that reaches FBD lifts the tap, so at EN the loop holds a target below 0 V, and the target rises to its final value as G passes the diode voltage. The ramp pauses while the clamp is engaged (SS low), and a switch in the tail opens once G nears VIN, so the finished ramp draws nothing. This adds FBD to the block's ports.
+
+Without degeneration the pair handed over within about 0.1 V of G at ss, -40 °C. The target then rose at 40 V/ms, the clamp engaged twice, the output overshot to 1.826 V and coasted down with the pass off, and the load step at 300 µs found the pass off (179 mV, `signoff sim signoff/gustr.toml load_step --corner ss`). 50 kΩ of res_high_po in each source spreads the hand-over over about 1 V of G, and the output ramps at 11 to 16 mA. The same load-step run then printed 79.4 mV at ss, and the re-enable run (`signoff sim signoff/gustr.toml reenable --corner C`, now 500 µs long) peaked at 1.789, 1.756 and 1.774 V at tt, ss and ff and was back inside the band by 450 µs at each.
+
+**Inrush at the end of the ramp's dead time.** With VOUT at 0 V the target sits below 0 V for the first 60 to 90 µs, and FBD falls by about 2.8 mV/µs while the pass is off. FB follows through R_f·C_f (29 µs), so it lags FBD by about 80 mV when the target crosses 0 V. The fast pair reads that lag as a falling output and turns the pass fully on before the clamp engages. The start-up bench printed 65 and 84 mA at tt, -40 °C (3.0 and 3.6 V). Two further changes were tried in transient runs of that bench's deck and not kept. A fast precharge of G that stopped at a fixed share of side A's current, with SS pulled low meanwhile, ended too early while VIN was still ramping, because the tail is short of headroom there (64 mA). A precharge that stopped at a fixed ratio of the two sides' currents still left the target above 0 V at tt, -40 °C, so the clamp charged the output at 48 to 52 mA. A fix needs the filter held while the target is below the output, which gustr_gain's HOLD does not yet see.
+
 **The inrush limit lost against the wider follower.** With the 60 µm follower and N3 at its floor, the GATE clamp no longer holds the pass: the re-enable run draws 86 mA at tt and the start-up run 75 mA at tt, -40 °C, 3.6 V.
 
 ### Ripple rejection at ss, three attempts
