@@ -133,3 +133,238 @@ same commit.
      - dv is the largest difference between VOUT and its level settled just
        before each edge, over both edges.
      - load_step prints dv_rise = 7.3 mV and dv_fall = 5.2 mV, dv = 7.3 mV.
+
+Review of the first cut and of the loop
+---------------------------------------
+
+The first cut was then run at tt, ss and ff and its loop probed at ss,
+-40 °C (F1 to F5), and three reviews of the loop followed (G1 to G4, H1 to H4
+and I1 to I3). The loop that came out of them has a slow path through a
+filter at FB and a fast PMOS pair across the filter resistor, summed at N3 in
+gustr_gain (``doc/design_notes.md``). Unless a row says otherwise, the
+figures in this table come from ``signoff run signoff/gustr.toml`` on commit
+2b4098d, with gustr_ref_amp taken from its extracted layout and the other
+cells from their schematics, at each corner's own temperature and supply
+(tt 27 °C 3.3 V, ss -40 °C 3.0 V, ff 125 °C 3.6 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and what it printed
+   * - F1
+     - At ss, -40 °C each branch carries about 47 nA, the native-side
+       cascode is in triode, N2 carries 0.64 pF and its pole (8 kHz) falls
+       under the 43 kHz unity gain. Phase margin is -5° at 20 mA, and the
+       loop, load-step, ripple and re-enable rows fail from this one cause.
+     - high
+     - The loop has two paths. N2 now feeds only the slow path, as a PMOS
+       diode against a matched diode on the native branch (N2R), so its pole
+       no longer sets the loop's phase. The stability bench reads the branch
+       current from the enhancement-side diode itself.
+     - stability prints i_branch = 13.9 nA, pole_n2_hz = 168 kHz,
+       f_u = 103 kHz and pm_deg = 99.1° at ss, 20 mA (58.9° at 0.1 mA, gain
+       margin 20.8 and 45.5 dB). The per-corner loop budget is in the design
+       notes.
+   * - F2
+     - The trim range misses the spread: ss samples reach code 0.
+     - medium
+     - Not yet re-centred. The trim bench prints the lowest and highest
+       chosen code as the spare codes at each end.
+     - trim prints codes 14 to 27 over the 30 tt samples, so at least 14
+       codes spare below and 4 above, and vout_code31 is 1.894 V at worst.
+       The untrimmed mean is 1.7743 V with a sigma of 15.4 mV, and mean
+       -4 sigma is not covered. trim_range is on the pending list.
+   * - F3
+     - The startup bench kept the reset code at ff, -40 °C, the output
+       overshot to 1.979 V at ss, -40 °C, and the input drew 60.4 mA.
+     - medium
+     - The startup bench finds the code at 27 °C and loads it 200 µs after
+       READY, the latest edge in the README's port table. The soft start
+       ramps the loop's target, and HOLD shorts the filter while the slow
+       path is out of range. startup_peak and startup_inrush are project
+       rows.
+     - startup prints t_settle from 161 to 336 µs and vout_peak from 1.766
+       to 1.829 V over the corners and both temperature ends. The inrush is
+       39 to 42 mA at 125 °C but 56 to 109 mA at -40 °C, so
+       startup_inrush is on the pending list.
+   * - F4
+     - ``gustr::trim`` returned the closest code of a part out of range, and
+       took millivolts as volts.
+     - medium
+     - Such a part fails with a message naming the best code and its output,
+       ``make trim`` exits non-zero, and a value outside a plausible output
+       range is rejected with its row.
+     - ``tests/trim.test`` (miss_low, miss_high, millivolts, negative_vout
+       and others in ``tests/cases/``); all 50 Tcl tests passed in
+       ``make test`` on commit 2b4098d.
+   * - F5
+     - Three schematics were written by Python scripts.
+     - low
+     - The ``.sch`` files in ``xschem/`` are the sources and ``xschem/gen/``
+       is gone.
+     - ``make netlist`` builds every leaf from ``xschem/*.sch``.
+   * - G1
+     - The enhancement device's drain overlap gives a right-half-plane zero
+       near 0.2 MHz, and its drain node a pole nearby, so no loop through it
+       reaches the f_u that the load step needs.
+     - high
+     - The fast path does not pass through the enhancement device.
+     - stability prints zero_enh_hz = 142 kHz at ss beside f_u = 103 kHz,
+       with 99.1° of phase margin at 20 mA.
+   * - G2
+     - N2 carries a fixed 27 fF plus 8 fF per unit of mirror ratio.
+     - high
+     - N2 is a diode node in the slow path only, with 20 fF of wire counted
+       in the bench.
+     - stability prints pole_n2_hz = 14.4 MHz, 168 kHz and 276 MHz at tt,
+       ss and ff (20 mA).
+   * - G3
+     - The gain floor was worked at -40 °C only, and at ss, 125 °C the load
+       error grows.
+     - high
+     - Both paths run from a constant-gm cell whose resistor matches N3's
+       load.
+     - vout_accuracy is met at every corner over -40 to 125 °C, 3.0 to
+       3.6 V and 0.1 to 20 mA, 1.7312 V at worst (ss). Stability at the hot
+       crossings is in ``doc/crossings.md``.
+   * - G4
+     - The rejection budget had no term for the ripple that the loop must
+       remove.
+     - medium
+     - The psrr bench prints ε, the open-loop share of VIN ripple at the
+       pass VSG.
+     - psrr prints eps = 0.116, 1.01 and 0.030 at tt, ss and ff.
+   * - H1
+     - Rejection with the loop is abs(1+T)/(ε·g_p·abs(Z_out)), and at ss it
+       falls short of 35 dB.
+     - high
+     - The fast path raises T at 10 kHz. At ss, ε is still too large.
+     - psrr prints psrr_db = 36.6, 16.8 and 44.4 dB at tt, ss and ff.
+       psrr_10k at ss is on the pending list with three attempts.
+   * - H2
+     - A 0.1 to 20 mA step needs GATE to move 0.25 V, and a gain of 1.57 at
+       f_u droops the output about 130 mV.
+     - high
+     - A fast path with G_f of 5.5 or more.
+     - stability prints gain_fast = 7.77, 6.78 and 7.76 at 20 mA, and
+       load_step prints dv = 52.5, 58.9 and 59.8 mV at tt, ss and ff.
+   * - H3
+     - During soft start the error saturates the gain stage and winds up
+       the lag, so the output peaks at 1.92 to 1.99 V on release.
+     - medium
+     - HOLD closes a switch across R_f while the slow path is out of range
+       or the clamp is engaged, and the soft start ramps the target.
+     - startup_peak is 1.829 V at worst. reenable (``signoff sim
+       signoff/gustr.toml reenable --corner C`` on the same netlists with
+       reltol at 1e-4) prints vout_peak = 1.787, 1.758 and 1.771 V.
+   * - H4
+     - The load error passes its share at m = 4.5.
+     - low
+     - G_DC = m·G_f of 16 or more.
+     - stability prints gain_dc = 21.5, 17.4 and 22.6 at 20 mA.
+       vout_accuracy is met (1.7312 V at worst).
+   * - I1
+     - The filter winds up in start-up, re-enable and brown-out.
+     - high
+     - The switch across R_f (HOLD), with a second detector (SB2) for the
+       side that starves while the ramp holds FBD high.
+     - sim prints vout_peak = 1.818, 1.847 and 1.821 V over its whole
+       sequence, brown-out included, and vout_1ma_reload = 1.800, 1.749
+       and 1.802 V after it. startup_peak and reenable_peak are met.
+   * - I2
+     - G_f falls with temperature under a VGS-over-resistor bias.
+     - high
+     - The constant-gm cell's resistor is the same res_high_po as N3's load.
+     - gain_fast is 7.77 (27 °C), 6.78 (-40 °C) and 7.76 (125 °C). A run
+       at ss, 125 °C is in ``doc/crossings.md``.
+   * - I3
+     - With m = 5 the light-load crossing sits inside the doublet and phase
+       margin falls to about 45°.
+     - medium
+     - The slow side copies are 1:3, which puts m near 3.
+     - stability prints doublet_ratio = 2.77, 2.57 and 2.91 and pm_deg at
+       0.1 mA = 63.1°, 58.9° and 65.5°.
+
+Fresh review of the two-path loop
+---------------------------------
+
+One more reviewer, given only the specification, the plan and the leaf
+netlists, looked for failing cases in the two-path loop with decks of its
+own, on the netlists of commit 2b4098d with the schematic core and nominal
+devices. Its figures are quoted as it printed them. The last column gives the
+runs made here afterwards, from ``signoff run signoff/gustr.toml`` on the
+commit that added these rows unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and what it printed
+   * - J1
+     - Ripple rejection at ss, -40 °C, 10 kHz, 20 mA is 19.0 dB in the
+       reviewer's deck. With the loop open, the output ripple is about 1.5
+       times the VIN ripple, and it enters through the reference and the
+       gain stage.
+     - high
+     - None yet. Capacitors on the cascode gates or from N2 and N2R to VIN
+       moved it by less than 0.5 dB in the reviewer's decks.
+     - psrr prints psrr_db = 16.8 dB and eps = 1.01 at ss.
+       psrr_10k at ss is on the pending list.
+   * - J2
+     - A step of VIN from 3.6 to 3.0 V in 1 µs at ss, -40 °C, 0.1 mA takes
+       the output to 2.05 V, and it stays above 1.872 V for about 1.7 ms.
+     - high
+     - A new bench (line_step) with the project rows line_step_peak and
+       line_step_low, at 0.1 and 20 mA. Matched capacitors from N2 and N2R
+       to VIN fix the step but were not kept, because they raised the
+       start-up inrush and broke the brown-out code check at ff (design
+       notes, line step).
+     - line_step prints vout_max = 2.051 V and 1.980 V and vout_min =
+       1.436 V at ss (0.1 and 20 mA). With 2 pF capacitors the same run
+       printed 1.804 and 1.817 V. line_step_peak and line_step_low at ss
+       are on the pending list.
+   * - J3
+     - A brown-out from 3.6 to 2.0 V and back at 20 mA peaks at 2.01 V (tt),
+       2.33 V (ss) and 2.01 V (ff), with 124 to 208 mA of input current.
+     - medium
+     - None yet. It has the cause of J2, and no brown-out to 2.0 V has been
+       run here.
+     - The sim bench's brown-out (VIN at 0.8 V with 20 mA, then the reload)
+       prints vout_peak and i_peak_brownout. A brown-out to 2.0 V is on the
+       pending list.
+   * - J4
+     - The accuracy margin is 9 mV at ss, -40 °C, 3.0 V, 20 mA.
+     - medium
+     - None. The row is met.
+     - vout_accuracy prints 1.7312 V at worst (ss).
+   * - J5
+     - The trimmed temperature coefficient at typical is 114 to 151 ppm/°C
+       against the 100 ppm/°C stretch row, because FB is bowed.
+     - low
+     - None yet. Moving the flat point of FB toward 40 °C needs a new ratio
+       of the native and enhancement arrays, which the drawn core fixes.
+     - trim prints tc_ppm = 157 ppm/°C at tt (stretch, printed only).
+   * - J6
+     - The start-up draws 73 to 95 mA at -40 °C at the end of the input ramp.
+     - low
+     - A third hold detector on the fast pair keeps FB with FBD while VIN
+       ramps (design notes, inrush at the end of the input ramp).
+     - startup_inrush prints 39.0 to 54.8 mA over the twelve points, 52.0 mA
+       at tt and 54.2 and 54.8 mA at ff at -40 °C. Those three are on the
+       pending list.
+   * - J7
+     - After a trim step from code 31 to code 0 at 0.1 mA the output is
+       still about 100 mV high 600 µs later, because the pass cannot sink
+       current.
+     - low
+     - The trim procedure in the README measures the codes in rising order.
+     - No bench runs a falling code sweep.

@@ -983,3 +983,60 @@ C {lab_pin.sym} 3580 0 0 0 {name=l204 lab=SB2}
 C {lab_pin.sym} 3620 30 0 0 {name=l205 lab=HN}
 C {lab_pin.sym} 3620 0 0 1 {name=l206 lab=VSS}
 T {HOLD pull-down, side B in range} 3640 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3900 -600 0 0 {name=MFK
+L=4
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3920 -630 0 0 {name=l207 lab=FK}
+C {lab_pin.sym} 3880 -600 0 0 {name=l208 lab=DA}
+C {lab_pin.sym} 3920 -570 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 3920 -600 0 1 {name=l210 lab=VSS}
+T {quarter copy of the fast pair FBD side} 3940 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 -400 0 0 {name=MFR
+L=16
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3920 -370 0 0 {name=l211 lab=FK}
+C {lab_pin.sym} 3880 -400 0 0 {name=l212 lab=NP}
+C {lab_pin.sym} 3920 -430 0 0 {name=l213 lab=VIN}
+C {lab_pin.sym} 3920 -400 0 1 {name=l214 lab=VIN}
+T {about 1/20 of a tail unit: FK rises once the FBD side carries less than a fifth of its balance current, with FBD 60 to 100 mV above FB} 3940 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3900 -200 0 0 {name=MFS
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3920 -230 0 0 {name=l215 lab=SB}
+C {lab_pin.sym} 3880 -200 0 0 {name=l216 lab=FK}
+C {lab_pin.sym} 3920 -170 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} 3920 -200 0 1 {name=l218 lab=VSS}
+T {raises HOLD through SB while FB lags far below FBD, as it does while VIN ramps and the filter has not followed the ramp target} 3940 -240 0 0 0.2 0.2 {}

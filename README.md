@@ -4,7 +4,7 @@ GUSTR is a trimmed 1.8 V linear regulator hard macro on SKY130 for the always-on
 
 The reference and the error amplifier are one circuit. A native NMOS (nfet_05v0_nvt) with its gate tied to its source sets a current, and an enhancement NMOS (nfet_g5v0d10v5) whose gate is FB carries the current of a PMOS diode (N2). A matched PMOS diode on the native branch gives N2R, where N2 sits when both currents are equal. FB settles at a threshold difference plus a kT/q term set by the ratio of the two sizes. Both branches carry two cascodes.
 
-The loop has two paths that meet at N3 in gustr_gain. The divider tap FBD reaches FB through a filter (3 MΩ of res_high_po and 9.8 pF of MIM, a corner near 5 kHz). A slow NMOS pair compares N2 with N2R and carries the DC accuracy. A fast PMOS pair takes the voltage across the filter resistor and carries everything above the filter's corner. Both run from a constant-gm cell whose resistor matches N3's 1.5 MΩ load to VIN. N3 drives a PMOS source follower (n-well on its source), which drives a 2.4 mm PMOS pass device. A switch across the filter resistor is closed (HOLD) while the slow path is out of range or the soft-start clamp is engaged, so that the filter cannot wind up.
+The loop has two paths that meet at N3 in gustr_gain. The divider tap FBD reaches FB through a filter (3 MΩ of res_high_po and 9.8 pF of MIM, a corner near 5 kHz). A slow NMOS pair compares N2 with N2R and carries the DC accuracy. A fast PMOS pair takes the voltage across the filter resistor and carries everything above the filter's corner. Both run from a constant-gm cell whose resistor matches N3's 1.5 MΩ load to VIN. N3 drives a PMOS source follower (n-well on its source), which drives a 2.4 mm PMOS pass device. A switch across the filter resistor is closed (HOLD) while the slow path is out of range, while FB lags far below FBD, or while the soft-start clamp is engaged, so that the filter cannot wind up. The soft start ramps the loop's target from below 0 V by steering a current into FBD, and a GATE clamp set by a pass replica limits the current until READY rises.
 
 ```
  VIN ─┬──────────────┬───────────────┬─────────────────┐
@@ -41,20 +41,29 @@ The integrator loads TRIM_D after every rise of READY, because a brown-out or a 
 
 ## Results
 
-Figures from the schematic, with the drawn core judged on its own in `signoff/core.toml`. The whole regulator does not yet run on the extracted core. Each figure is from `signoff run signoff/gustr.toml` on the commit that wrote this table, at each corner's own temperature and supply.
+Each figure is from `signoff run signoff/gustr.toml` on the commit that wrote this table, at each corner's own temperature and supply. gustr_ref_amp runs as its extracted layout (Magic, with capacitance) and every other cell as its schematic, so every row below comes partly from the extracted core. Where a row sets its own points (both loads, both temperature ends, both supplies), the worst of them is given.
 
 | Row | Limit | tt, 27 °C, 3.3 V | ss, -40 °C, 3.0 V | ff, 125 °C, 3.6 V |
 |---|---|---|---|---|
-| phase_margin, 0.1 / 20 mA | 45° | 62.8° / 91.5° | 60.3° / 96.6° | 65.7° / 89.3° |
-| load_step | 80 mV | 51.6 mV | missed (0.64 V: the start-up before the step has not settled) | 60.8 mV |
-| psrr_10k | 35 dB | 36.7 dB | missed (26.1 dB) | 41.7 dB |
-| startup (t_settle at -40 / 125 °C, 3.0 V) | 500 µs | met (see signoff/pending for the corners that errored) | | |
-| startup_inrush (project row) | 50 mA | missed (75 mA at -40 °C, 3.6 V) | | |
-| reenable_peak / reenable_inrush (project rows) | 1.872 V / 50 mA | 1.803 V / 86 mA | 1.893 V / 56 mA | 1.788 V / 100 mA |
-| iq | 90 µA | met | | |
-| core_fb_balance, drawn core alone (core.toml) | 0.45 to 0.56 V | met on the extracted layout (0.488 V at the worst corner) | | |
+| vout_accuracy, after trim, -40 to 125 °C, 3.0 to 3.6 V, 0.1 to 20 mA | 1.728 to 1.872 V | 1.748 to 1.822 V | 1.731 to 1.826 V | 1.761 to 1.810 V |
+| vout_trimmed, 30 mismatch samples | 1.785 to 1.815 V | 1.798 to 1.803 V | | |
+| phase_margin, 0.1 / 20 mA | 45° | 63.1° / 91.4° | 58.9° / 98.9° | 65.5° / 89.3° |
+| load_step | 80 mV | 55.5 mV | 59.1 mV | 59.8 mV |
+| psrr_10k | 35 dB | 36.6 dB | missed (16.8 dB) | 44.4 dB |
+| startup, t_settle at -40 / 125 °C, 3.0 V | 500 µs | 160 / 258 µs | 184 / 299 µs | 315 / 336 µs |
+| iq | 90 µA | 51.5 µA | | |
+| function, settled output over the sim sequence | 1.728 to 1.872 V | 1.784 to 1.808 V | 1.731 to 1.756 V | 1.784 to 1.811 V |
+| trim_sequence, code errors | 0 | 0 | 0 | 0 |
+| startup_peak (project row) | 1.872 V | 1.816 V | 1.829 V | 1.805 V |
+| startup_inrush (project row) | 50 mA | missed (52.0 mA at -40 °C, 3.6 V) | 48.5 mA | missed (54.8 mA at -40 °C, 3.6 V) |
+| reenable_peak / reenable_inrush (project rows) | 1.872 V / 50 mA | 1.787 V / 21.8 mA | 1.758 V / 22.2 mA | 1.770 V / missed (60.2 mA) |
+| reenable_final (project row) | 1.728 to 1.872 V | 1.785 V | 1.754 V | 1.768 V |
+| line_step_peak / line_step_low, 0.1 and 20 mA (project rows) | 1.872 V / 1.728 V | 1.788 V / 1.746 V | missed (2.051 V / 1.436 V) | 1.768 V / 1.729 V |
+| core_fb_balance, drawn core alone (`signoff/core.toml`) | 0.45 to 0.56 V | met on the extracted layout | | |
 
-The loop budget for each corner is in `doc/design_notes.md`. Every row that is missed or not built stands in `signoff/pending` with its reason. The drawn core (gustr_ref_amp) is 5893 µm² (`signoff run signoff/core.toml`, figure gustr_ref_amp.area_um2), DRC clean in Magic and the kit's KLayout deck, and LVS clean. A picture is in `doc/ref_amp_layout.png`.
+The trim searches chose codes 15 to 27 over the 30 tt samples and codes 20, 16 and 24 at nominal tt, ss and ff, and code 31 gave at most 1.887 V. The stretch rows are printed and gate nothing: tc is 157 ppm/°C at tt against 100 ppm/°C, and dropout_2v7 reaches 1.696 V at ss against 1.728 V.
+
+The loop budget for each corner is in `doc/design_notes.md`, the runs at the crossings of the specification's ranges in `doc/crossings.md`, and every row that is missed or not built stands in `signoff/pending` with its reason. The drawn core (gustr_ref_amp) is 5893 µm² (`signoff run signoff/core.toml`, figure gustr_ref_amp.area_um2), DRC clean in Magic and the kit's KLayout deck, and LVS clean. A picture is in `doc/ref_amp_layout.png`. CI (`bash .ci/run` on a clean clone) took 15.5 minutes on 8 cores.
 
 ## Using it
 
@@ -66,7 +75,7 @@ make sim CORNER=ss TEMP=-40 VIN=3.0
 make test                    # Tcl tests, then signoff run on every configuration in signoff/
 ```
 
-`make netlist` writes the leaf netlists from `xschem/` into `build/xschem/`, `make layout` draws gustr_ref_amp in Magic and runs DRC, extraction and netgen LVS (`make layout-png` redraws the picture), `make rtl` maps the trim register onto sky130_fd_sc_hd, and `make trim MEAS=codes.csv` prints the code that `gustr::trim` picks from a file of measured outputs (header `code,vout`, one row for each of the codes 0 to 31). The production trim procedure is `gustr::trim` in `tcl/gustr/`.
+`make netlist` writes the leaf netlists from `xschem/` into `build/xschem/`, `make layout` draws gustr_ref_amp in Magic and runs DRC, extraction and netgen LVS (`make layout-png` redraws the picture), `make rtl` maps the trim register onto sky130_fd_sc_hd, and `make trim MEAS=codes.csv` prints the code that `gustr::trim` picks from a file of measured outputs (header `code,vout`, one row for each of the codes 0 to 31). The production trim procedure is `gustr::trim` in `tcl/gustr/`. The tester should measure the codes in rising order. The pass device cannot pull the output down, so after a step from code 31 to code 0 at 0.1 mA the output stayed about 100 mV high for more than 600 µs in a review deck at ss, -40 °C.
 
 Sign-off needs the `signoff` command, which is not part of this repository. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that all stand in `signoff/pending`, each with its reason, and CI prints that list.
 

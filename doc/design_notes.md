@@ -40,23 +40,24 @@ The loop now meets at N3 in gustr_gain. The reference stage is two matched PMOS 
 
 ### Loop budget per corner
 
-From `signoff sim signoff/gustr.toml stability --corner C` on the schematic, code 16, at each corner's own temperature and supply. Gains are from VOUT to GATE, the fast one read at the unity-gain frequency. ε is printed by the psrr bench (`signoff sim signoff/gustr.toml psrr --corner C`) with VOUT held by 1 F.
+From the stability and psrr benches in `signoff run signoff/gustr.toml` on commit 2b4098d, with the extracted core, code 16, at each corner's own temperature and supply. Gains are from VOUT to GATE, the fast one read at the unity-gain frequency. ε is printed by the psrr bench with VOUT held by 1 F.
 
 | Figure | tt, 27 °C, 3.3 V | ss, -40 °C, 3.0 V | ff, 125 °C, 3.6 V |
 |---|---|---|---|
-| branch current at 20 mA | 1.70 µA | 14 nA | 51 µA |
-| g_e (12 units) | 30.8 µS | 0.33 µS | 717 µS |
-| C_gd of the enhancement array | 0.385 pF | 0.364 pF | 0.648 pF |
-| its zero, g_e/(2π C_gd) | 12.8 MHz | 144 kHz | 176 MHz |
-| N2 pole | 64 MHz | 0.86 MHz | above 100 MHz |
-| gain_dc at 20 mA | 21.8 | 17.7 | 22.6 |
-| gain_fast at 20 mA | 7.8 | 6.1 | 7.8 |
-| doublet ratio m at 20 mA | 2.8 | 2.9 | 2.9 |
-| f_u at 20 mA / 0.1 mA | 108 kHz / 4.8 kHz | 94 kHz / 4.7 kHz | 99 kHz / 4.1 kHz |
-| phase margin at 20 mA / 0.1 mA | 91.5° / 62.8° | 96.6° / 60.3° | 89.3° / 65.7° |
-| ε at 10 kHz | 0.117 | 0.432 | 0.055 |
+| branch current at 20 mA | 1.70 µA | 13.9 nA | 52.5 µA |
+| g_e (12 units) | 30.9 µS | 0.32 µS | 736 µS |
+| C_gd of the enhancement array | 0.384 pF | 0.364 pF | 0.626 pF |
+| its zero, g_e/(2π C_gd) | 12.8 MHz | 142 kHz | 187 MHz |
+| N2 pole at 20 mA | 14.4 MHz | 168 kHz | 276 MHz |
+| gain_dc at 20 mA | 21.5 | 17.4 | 22.6 |
+| gain_fast at 20 mA | 7.77 | 6.78 | 7.76 |
+| doublet ratio m at 20 mA | 2.77 | 2.57 | 2.91 |
+| f_u at 20 mA / 0.1 mA | 108 kHz / 4.7 kHz | 103 kHz / 4.6 kHz | 99 kHz / 4.1 kHz |
+| phase margin at 20 mA / 0.1 mA | 91.6° / 63.1° | 99.1° / 58.9° | 89.3° / 65.5° |
+| gain margin at 20 mA / 0.1 mA | | 20.8 dB / 45.5 dB | |
+| ε at 10 kHz | 0.116 | 1.01 | 0.030 |
 
-The enhancement device's zero is now outside the loop's high-frequency path, so at ss it sits only 1.5 times above f_u without harm. The N2 pole figure at ff is above the bench's range because the diode carries 51 µA there.
+The enhancement device's zero and the N2 pole are outside the loop's high-frequency path, so at ss they sit only 1.4 and 1.6 times above f_u without harm. The bench prints the gain margin only where the phase crosses -180° inside its sweep, which happens at ss alone. At ss, ε has grown from 0.43 to 1.01 since the slow pair was widened (see "Ripple rejection at ss" below).
 
 ### Failures on the way, with cause and fix
 
@@ -76,7 +77,25 @@ Without degeneration the pair handed over within about 0.1 V of G at ss, -40 °C
 
 **Inrush at the end of the ramp's dead time.** With VOUT at 0 V the target sits below 0 V for the first 60 to 90 µs, and FBD falls by about 2.8 mV/µs while the pass is off. FB follows through R_f·C_f (29 µs), so it lags FBD by about 80 mV when the target crosses 0 V. The fast pair reads that lag as a falling output and turns the pass fully on before the clamp engages. The start-up bench printed 65 and 84 mA at tt, -40 °C (3.0 and 3.6 V). Two further changes were tried in transient runs of that bench's deck and not kept. A fast precharge of G that stopped at a fixed share of side A's current, with SS pulled low meanwhile, ended too early while VIN was still ramping, because the tail is short of headroom there (64 mA). A precharge that stopped at a fixed ratio of the two sides' currents still left the target above 0 V at tt, -40 °C, so the clamp charged the output at 48 to 52 mA. A fix needs the filter held while the target is below the output, which gustr_gain's HOLD does not yet see.
 
-**The inrush limit lost against the wider follower.** With the 60 µm follower and N3 at its floor, the GATE clamp no longer holds the pass: the re-enable run draws 86 mA at tt and the start-up run 75 mA at tt, -40 °C, 3.6 V.
+**The inrush limit lost against the wider follower.** With the 60 µm follower and N3 at its floor, the GATE clamp no longer holds the pass: the re-enable run drew 86 mA at tt and the start-up run 75 mA at tt, -40 °C, 3.6 V. The soft start that ramps the target (above) and the fast-pair hold detector (below) now keep N3 off its floor during start-up.
+
+**HOLD fell while the target still held FBD high.** The first hold detector watched only the N2R side of the slow pair. During the soft start the ramp lifts FBD above balance, so it is the other side (SB) that starves, and at ss, -40 °C HOLD fell before FB had caught up. A second detector (SB2) compares twice side B's current with one tail unit, and HOLD is now the NAND of both detectors and SS. The full run on commit 2b4098d printed a load step of 58.9 mV at ss.
+
+**The slow pair set the untrimmed spread.** With the slow pair at W = 10 µm, L = 1 µm its offset dominated the spread, and the trim bench printed an untrimmed sigma of 23.4 mV over the 30 tt samples. At W = 40 µm, L = 4 µm (160 µm² a side) the same bench printed 15.4 mV on commit 2b4098d. The wider pair loads N2 and N2R, which cost ripple rejection at ss (26.1 dB before, 16.8 dB after, ε 0.43 before and 1.01 after). We kept the wider pair because psrr_10k was missed at ss either way and the spread sets the trim range.
+
+**The load-step bench measured the end of the soft start.** The first bench raised EN at 5 µs and stepped the load at 300 µs, so at ss it judged the tail of the start-up and printed 0.64 V. The bench now starts from the operating point with EN high and steps at 100 and 200 µs. It also prints start_drift, the move over the first 10 µs against the level before the first step, so that a start which is not settled shows up.
+
+**A set flip-flop lost its bit in simulation.** At ngspice's default reltol the kit's set flip-flop of bit 4 lost its state as READY rose in the re-enable run at ss. The register then held code 0 and the run printed 1.676 V at 450 to 500 µs against 1.754 V. The same happened after a load at tt, 125 °C, 3.6 V in the startup bench. Both benches now set reltol to 1e-4, as the sim bench does, and `signoff sim signoff/gustr.toml reenable --corner C` then printed 1.785, 1.754 and 1.768 V at tt, ss and ff. The re-enable run is 500 µs long, and the project row reenable_final asks for the output inside the 4% band over its last 50 µs.
+
+**The clamp's limit spreads with the replica's mismatch.** The GATE clamp mirrors 2 µA ten times against a pass replica of 1/1920, an ideal limit of 38.4 mA. Operating points with VOUT forced to a low value gave 31.7 and 33.6 mA at -40 °C (3.0 and 3.6 V), 28.6 and 30.6 mA at 27 °C and 23.3 and 29.8 mA at 125 °C. On tt sample 15 they gave 15.2 mA at 125 °C, 3.0 V, because the replica's drain sits about 2.4 V from its source and its mismatch adds about 5%. A limit that low would hold the pass under a full load after READY, so a device (MRY) now disarms the clamp once READY is high. Before READY it still limits, so a start-up into a 20 mA load can stall on such a part. That case is on the pending list.
+
+**Inrush at the end of the input ramp.** The startup run at tt, -40 °C, 3.6 V drew 109 mA about 1 µs after VIN reached 3.6 V, not at the end of the ramp's dead time. While VIN ramps, the ramp's tail lifts FBD to 0.7 V within a few microseconds, but FB follows only through R_f·C_f and sits near 0.24 V. N2 and N2R ride on VIN and stay within 20 to 40 mV of each other, so both hold detectors read the slow pair as in range and HOLD stays low. Once VIN stops rising, the reference settles to FB's true level, the slow path pulls N3 to its floor within 0.5 µs, and the pass turns fully on before HOLD rises and before the GATE clamp engages. A third detector now watches the fast pair. A quarter copy of its FBD side (MFK) is compared with about a twentieth of a tail unit (MFR), and when FB lags more than 60 to 100 mV below FBD the detector pulls SB low, which raises HOLD. With it FB follows FBD from the moment the constant-gm cell starts, and `signoff sim signoff/gustr.toml startup --corner tt` printed 49.9 and 52.3 mA at -40 °C (3.0 and 3.6 V) against 81 and 109 mA, while the same run at ss printed 45.4 and 48.5 mA. The ss load-step run (`signoff sim signoff/gustr.toml load_step --corner ss`) printed 59.1 mV, so the detector does not trip on the 0.1 to 20 mA step.
+
+The 52.3 mA that remained is the trim register waking up. Its set flip-flop holds T4 at 0 V until VOUT reaches about 0.81 V and then drives it to VOUT within 2 µs. The MSB switch closes, FBD falls by about 12 mV, and the fast path answers with about 30 mA on top of the ramp's 18 mA before the clamp catches it. A larger ramp capacitor (4.6 pF against 3.5 pF) was tried and not kept. It brought a deck of the tt, -40 °C, 3.6 V startup run to 46.6 mA, but the full run still printed 50.4 and 50.7 mA at ff, -40 °C, and the sim bench stopped at tt because READY rose more than 200 µs after EN.
+
+**A line step overshoots to 2.05 V at ss.** A step of VIN from 3.6 to 3.0 V in 1 µs at ss, -40 °C and 0.1 mA takes the output to 2.051 V, and 600 µs later it is still at 1.989 V. At 20 mA it peaks at 1.980 V and dips to 1.436 V (`signoff sim signoff/gustr.toml line_step --corner ss`). The same bench holds 1.746 to 1.788 V at tt and 1.729 to 1.768 V at ff. When VIN falls, the PMOS diodes at N2 and N2R turn off, and at 14 nA per branch each node can only follow VIN as its own current discharges the slow pair's gate. The two lag unequally, the slow pair reads the difference as a low output and drives N3 to its floor, and with no load the output falls only through the divider.
+
+Matched MIM capacitors from N2 and from N2R to VIN make both nodes follow the step together. With 2 pF each the ss run printed 1.804 V (0.1 mA) and 1.817 V (20 mA), with a dip to 1.679 V at 20 mA. We did not keep them, because in the full run that followed the start-up inrush at tt, -40 °C, 3.6 V rose from 52 to 89 mA (the capacitors inject C·dVIN/dt into both diodes while VIN ramps), the phase margin at ss, 0.1 mA fell from 58.9° to 52.9°, and at ff the sim bench read code 0 instead of 16 at 940 µs, after the brown-out. With 0.5 pF each the ss line step still peaked at 1.949 and 1.973 V and a start-up deck at tt, -40 °C, 3.6 V drew 64.8 mA. line_step_peak and line_step_low at ss are on the pending list.
 
 ### Ripple rejection at ss, three attempts
 
