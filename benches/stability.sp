@@ -18,7 +18,7 @@ xref vin 0 fb n2 n2r pd pb gustr_ref_amp
 xgain vin_gain 0 n2 n2r fbd fb n3g ss hold pd pb gustr_gain
 xbuf vin_buf 0 n3b gate pb gustr_buffer
 xpass vin gate vout gustr_pass
-xdiv vout fbd 0 t0 t1 t2 t3 t4 fb hold gustr_divider
+xdiv vout fbd 0 t0 t1 t2 t3 t4 fb hold ready gustr_divider
 xstart vin 0 vout en pd pb gate ready ss fbd gustr_startup
 xcode vout 0 t0 t1 t2 t3 t4 code_drive code=16
 vamp_gain vin vin_gain 0

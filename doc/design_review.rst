@@ -63,7 +63,8 @@ same commit.
        the 474 Ω LSB segment at every corner. The LSB is 5 mV, chosen from
        the simulated untrimmed spread (3 sigma of 51 mV over 30 mismatch
        samples at tt) plus the corner shifts, so the range (1.725 to 1.884 V)
-       covers it with margin.
+       covers it with margin. The MSB segment later moved to the bottom of
+       Rtop (see J6), so its switch sits at FBD with about 1.3 V of VGS.
      - trim prints step_max = 5.9 mV and vout_code31 = 1.884 V (1.941 V at
        worst over the 30 samples). vout_trimmed is 1.798 to 1.803 V on every
        sample.
@@ -173,12 +174,14 @@ cells from their schematics, at each corner's own temperature and supply
    * - F2
      - The trim range misses the spread: ss samples reach code 0.
      - medium
-     - Not yet re-centred. The trim bench prints the lowest and highest
-       chosen code as the spare codes at each end.
-     - trim prints codes 14 to 27 over the 30 tt samples, so at least 14
-       codes spare below and 4 above, and vout_code31 is 1.894 V at worst.
-       The untrimmed mean is 1.7743 V with a sigma of 15.4 mV, and mean
-       -4 sigma is not covered. trim_range is on the pending list.
+     - Rtop was shortened so that the mean of the tt samples sits at
+       1.800 V at code 16 (after 2b4098d). The trim bench prints the spare
+       codes at each end.
+     - On 2b4098d: codes 14 to 27 over the 30 tt samples, untrimmed mean
+       1.7743 V, sigma 15.4 mV, mean -4 sigma not covered. On the commit
+       that added the J rows: codes 9 to 22, mean 1.8008 V, sigma 16.0 mV,
+       mean ±4 sigma inside codes 4 to 28, vout_code31 at most 1.924 V.
+       ss and ff are not sampled, so trim_range stays on the pending list.
    * - F3
      - The startup bench kept the reset code at ff, -40 °C, the output
        overshot to 1.979 V at ss, -40 °C, and the input drew 60.4 mA.
@@ -357,10 +360,12 @@ commit that added these rows unless it says otherwise.
      - The start-up draws 73 to 95 mA at -40 °C at the end of the input ramp.
      - low
      - A third hold detector on the fast pair keeps FB with FBD while VIN
-       ramps (design notes, inrush at the end of the input ramp).
-     - startup_inrush prints 39.0 to 54.8 mA over the twelve points, 52.0 mA
-       at tt and 54.2 and 54.8 mA at ff at -40 °C. Those three are on the
-       pending list.
+       ramps, a PMOS on SS holds N3 up as PD falls, and the divider's MSB
+       segment sits in Rtop (design notes).
+     - startup_inrush prints 39.7 to 49.9 mA over the twelve points, after
+       segment 4 of the divider moved to Rtop so that the register's wake-up
+       no longer steps the target (design notes). reenable_inrush prints
+       23.4, 26.0 and 19.0 mA at tt, ss and ff.
    * - J7
      - After a trim step from code 31 to code 0 at 0.1 mA the output is
        still about 100 mV high 600 µs later, because the pass cannot sink

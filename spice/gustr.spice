@@ -7,7 +7,7 @@ xref VIN VSS FB N2 N2R PD PB gustr_ref_amp
 xgain VIN VSS N2 N2R FBD FB N3 SS HOLD PD PB gustr_gain
 xbuf VIN VSS N3 GATE PB gustr_buffer
 xpass VIN GATE VOUT gustr_pass
-xdiv VOUT FBD VSS T0 T1 T2 T3 T4 FB HOLD gustr_divider
+xdiv VOUT FBD VSS T0 T1 T2 T3 T4 FB HOLD READY gustr_divider
 xstart VIN VSS VOUT EN PD PB GATE READY SS FBD gustr_startup
 .ends gustr_core
 

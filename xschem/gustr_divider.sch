@@ -14,15 +14,16 @@ C {ipin.sym} -600 -160 0 0 {name=p7 lab=T3}
 C {ipin.sym} -600 -120 0 0 {name=p8 lab=T4}
 C {opin.sym} -600 -80 0 0 {name=p9 lab=FB}
 C {ipin.sym} -600 -40 0 0 {name=p10 lab=HOLD}
+C {ipin.sym} -600 0 0 0 {name=p11 lab=READY}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 -400 0 0 {name=RT[11:0]
-L=51.5
+L=49.15
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VOUT,NT[10:0]}
-C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=NT[10:0],FBD}
+C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=NT[10:0],NX}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=VSS}
-T {Rtop, about 298 kOhm in 12 equal units. L sets 1.800 V at code 16 at tt (FBD 0.505 V)} 80 -420 0 0 0.3 0.3 {}
+T {Rtop, about 285 kOhm in 12 equal units, above trim segment 4. L puts the mean of the 30 tt mismatch samples at 1.800 V at code 16, so that the range covers that mean +-4 sigma with codes to spare; the nominal tt part sits at 1.807 V} 80 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=C1 model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 0 {name=l4 lab=FBD}
 C {lab_pin.sym} 900 -370 0 0 {name=l5 lab=VOUT}
@@ -39,18 +40,18 @@ model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -280 0 0 {name=l8 lab=FBD,NB[4:0]}
-C {lab_pin.sym} 0 -220 0 0 {name=l9 lab=NB[4:0],TAP4}
+C {lab_pin.sym} 0 -220 0 0 {name=l9 lab=NB[4:0],TAP3}
 C {lab_pin.sym} -20 -250 0 0 {name=l10 lab=VSS}
 T {Rbot fixed part, 109 kOhm in 6 units} 80 -270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -100 0 0 {name=RS4[15:0]
-L=2.9
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 -100 0 0 {name=RS4[40:0]
+L=2.935
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 -130 0 0 {name=l11 lab=TAP4,S4[14:0]}
-C {lab_pin.sym} 0 -70 0 0 {name=l12 lab=S4[14:0],TAP3}
+C {lab_pin.sym} 0 -130 0 0 {name=l11 lab=NX,S4[39:0]}
+C {lab_pin.sym} 0 -70 0 0 {name=l12 lab=S4[39:0],FBD}
 C {lab_pin.sym} -20 -100 0 0 {name=l13 lab=VSS}
-T {Trim segment 4, 16 LSB units} 80 -120 0 0 0.3 0.3 {}
+T {Trim segment 4, 41 units at the bottom of Rtop: the same step as 16 LSB units in Rbot. Its switch is open for codes 16 to 31, so the reset code 10000 needs no switch closed, and the output target does not step when the register wakes up during the soft start} 80 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M4
 L=0.15
 W=80
@@ -65,11 +66,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -130 0 0 {name=l14 lab=TAP4}
-C {lab_pin.sym} 880 -100 0 0 {name=l15 lab=T4}
-C {lab_pin.sym} 920 -70 0 0 {name=l16 lab=TAP3}
+C {lab_pin.sym} 920 -130 0 0 {name=l14 lab=NX}
+C {lab_pin.sym} 880 -100 0 0 {name=l15 lab=G4}
+C {lab_pin.sym} 920 -70 0 0 {name=l16 lab=FBD}
 C {lab_pin.sym} 920 -100 0 0 {name=l17 lab=VSS}
-T {Ron 14 Ohm at ff 125 C, 3.3% of the LSB unit} 980 -120 0 0 0.3 0.3 {}
+T {Switch at the FBD end of Rtop, where its VGS is about 1.3 V} 980 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 0 50 0 0 {name=RS3[7:0]
 L=2.9
 model=res_high_po_2p85
@@ -214,3 +215,113 @@ C {lab_pin.sym} 1780 -100 0 0 {name=l106 lab=HOLD}
 C {lab_pin.sym} 1820 -70 0 0 {name=l107 lab=FB}
 C {lab_pin.sym} 1820 -100 0 0 {name=l108 lab=VSS}
 T {Hold switch across R_f: ties FB to FBD while the slow path is saturated, so the filter cannot wind up. VDS is near zero in regulation, so its leakage does not matter} 1880 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -400 0 0 {name=MRP
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -370 0 0 {name=l109 lab=READYB}
+C {lab_pin.sym} 2680 -400 0 0 {name=l110 lab=READY}
+C {lab_pin.sym} 2720 -430 0 0 {name=l111 lab=VOUT}
+C {lab_pin.sym} 2720 -400 0 1 {name=l112 lab=VOUT}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -250 0 0 {name=MRN
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -280 0 0 {name=l113 lab=READYB}
+C {lab_pin.sym} 2680 -250 0 0 {name=l114 lab=READY}
+C {lab_pin.sym} 2720 -220 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 2720 -250 0 1 {name=l116 lab=VSS}
+T {READY inverted} 2740 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -400 0 0 {name=MGP1
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3120 -370 0 0 {name=l117 lab=GN}
+C {lab_pin.sym} 3080 -400 0 0 {name=l118 lab=T4}
+C {lab_pin.sym} 3120 -430 0 0 {name=l119 lab=VOUT}
+C {lab_pin.sym} 3120 -400 0 1 {name=l120 lab=VOUT}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -250 0 0 {name=MGP2
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3120 -220 0 0 {name=l121 lab=G4}
+C {lab_pin.sym} 3080 -250 0 0 {name=l122 lab=READYB}
+C {lab_pin.sym} 3120 -280 0 0 {name=l123 lab=GN}
+C {lab_pin.sym} 3120 -250 0 1 {name=l124 lab=VOUT}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -100 0 0 {name=MGN1
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3120 -130 0 0 {name=l125 lab=G4}
+C {lab_pin.sym} 3080 -100 0 0 {name=l126 lab=T4}
+C {lab_pin.sym} 3120 -70 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 3120 -100 0 1 {name=l128 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 50 0 0 {name=MGN2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3120 20 0 0 {name=l129 lab=G4}
+C {lab_pin.sym} 3080 50 0 0 {name=l130 lab=READYB}
+C {lab_pin.sym} 3120 80 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 3120 50 0 1 {name=l132 lab=VSS}
+T {G4 is T4 inverted, and held low while READY is low. Below about 0.8 V of VOUT the register's outputs cannot rise, so the switch must stay open until READY whatever T4 reads} 3140 -460 0 0 0.3 0.3 {}

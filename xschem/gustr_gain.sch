@@ -1040,3 +1040,22 @@ C {lab_pin.sym} 3880 -200 0 0 {name=l216 lab=FK}
 C {lab_pin.sym} 3920 -170 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} 3920 -200 0 1 {name=l218 lab=VSS}
 T {raises HOLD through SB while FB lags far below FBD, as it does while VIN ramps and the filter has not followed the ramp target} 3940 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 -200 0 0 {name=MSS
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 -170 0 0 {name=l240 lab=N3}
+C {lab_pin.sym} 4180 -200 0 0 {name=l241 lab=SS}
+C {lab_pin.sym} 4220 -230 0 0 {name=l242 lab=VIN}
+C {lab_pin.sym} 4220 -200 0 1 {name=l243 lab=VIN}
+T {N3 pull-up while SS is low: holds the pass off while the gain stage starts after PD falls (a 60 mA spike at ff otherwise), and helps the GATE clamp, which the follower can overpower} 4240 -240 0 0 0.2 0.2 {}

@@ -91,11 +91,17 @@ Without degeneration the pair handed over within about 0.1 V of G at ss, -40 °C
 
 **Inrush at the end of the input ramp.** The startup run at tt, -40 °C, 3.6 V drew 109 mA about 1 µs after VIN reached 3.6 V, not at the end of the ramp's dead time. While VIN ramps, the ramp's tail lifts FBD to 0.7 V within a few microseconds, but FB follows only through R_f·C_f and sits near 0.24 V. N2 and N2R ride on VIN and stay within 20 to 40 mV of each other, so both hold detectors read the slow pair as in range and HOLD stays low. Once VIN stops rising, the reference settles to FB's true level, the slow path pulls N3 to its floor within 0.5 µs, and the pass turns fully on before HOLD rises and before the GATE clamp engages. A third detector now watches the fast pair. A quarter copy of its FBD side (MFK) is compared with about a twentieth of a tail unit (MFR), and when FB lags more than 60 to 100 mV below FBD the detector pulls SB low, which raises HOLD. With it FB follows FBD from the moment the constant-gm cell starts, and `signoff sim signoff/gustr.toml startup --corner tt` printed 49.9 and 52.3 mA at -40 °C (3.0 and 3.6 V) against 81 and 109 mA, while the same run at ss printed 45.4 and 48.5 mA. The ss load-step run (`signoff sim signoff/gustr.toml load_step --corner ss`) printed 59.1 mV, so the detector does not trip on the 0.1 to 20 mA step.
 
-The 52.3 mA that remained is the trim register waking up. Its set flip-flop holds T4 at 0 V until VOUT reaches about 0.81 V and then drives it to VOUT within 2 µs. The MSB switch closes, FBD falls by about 12 mV, and the fast path answers with about 30 mA on top of the ramp's 18 mA before the clamp catches it. A larger ramp capacitor (4.6 pF against 3.5 pF) was tried and not kept. It brought a deck of the tt, -40 °C, 3.6 V startup run to 46.6 mA, but the full run still printed 50.4 and 50.7 mA at ff, -40 °C, and the sim bench stopped at tt because READY rose more than 200 µs after EN.
+The 52.3 mA that remained was the trim register waking up. Its set flip-flop holds T4 at 0 V until VOUT reaches about 0.81 V and then drives it to VOUT within 2 µs. The MSB switch closed, FBD fell by about 12 mV, and the fast path answered with about 30 mA on top of the ramp's 18 mA before the clamp caught it. An inverter after a reset flip-flop behaves the same, because the kit cells' high-threshold PMOS devices cannot pull an output up below about 0.8 V, so no register output can follow VOUT from the start. A larger ramp capacitor (4.6 pF against 3.5 pF) was tried and not kept. It brought a deck of the tt, -40 °C, 3.6 V startup run to 46.6 mA, but the full run still printed 50.4 and 50.7 mA at ff, -40 °C, and the sim bench stopped at tt because READY rose more than 200 µs after EN.
+
+The divider now needs no switch closed at the reset code. Segment 4 moved from the bottom of Rbot to the bottom of Rtop, as 41 units (the same step as 16 units in Rbot), and its switch is driven by G4, which is T4 inverted and held low while READY is low. Codes 16 to 31 leave it open, so the target does not step when the register wakes up. A DC run of the divider alone gave steps of 4.8 to 6.0 mV from -40 to 125 °C at tt and 5.0 mV from code 15 to 16, against 4.9 to 5.9 mV before. The full run on the commit that made this change printed startup_inrush of 39.7 to 49.9 mA over the twelve points (49.9 mA at ff, -40 °C, 3.6 V, now set by the end of the ramp's dead time).
 
 **A line step overshoots to 2.05 V at ss.** A step of VIN from 3.6 to 3.0 V in 1 µs at ss, -40 °C and 0.1 mA takes the output to 2.051 V, and 600 µs later it is still at 1.989 V. At 20 mA it peaks at 1.980 V and dips to 1.436 V (`signoff sim signoff/gustr.toml line_step --corner ss`). The same bench holds 1.746 to 1.788 V at tt and 1.729 to 1.768 V at ff. When VIN falls, the PMOS diodes at N2 and N2R turn off, and at 14 nA per branch each node can only follow VIN as its own current discharges the slow pair's gate. The two lag unequally, the slow pair reads the difference as a low output and drives N3 to its floor, and with no load the output falls only through the divider.
 
 Matched MIM capacitors from N2 and from N2R to VIN make both nodes follow the step together. With 2 pF each the ss run printed 1.804 V (0.1 mA) and 1.817 V (20 mA), with a dip to 1.679 V at 20 mA. We did not keep them, because in the full run that followed the start-up inrush at tt, -40 °C, 3.6 V rose from 52 to 89 mA (the capacitors inject C·dVIN/dt into both diodes while VIN ramps), the phase margin at ss, 0.1 mA fell from 58.9° to 52.9°, and at ff the sim bench read code 0 instead of 16 at 940 µs, after the brown-out. With 0.5 pF each the ss line step still peaked at 1.949 and 1.973 V and a start-up deck at tt, -40 °C, 3.6 V drew 64.8 mA. line_step_peak and line_step_low at ss are on the pending list.
+
+**A 60 mA spike when EN rose at ff.** The re-enable run at ff drew 60 mA for about 0.1 µs, 0.45 µs after EN rose. As PD fell, the sinks at N3 started before the loads, N3 dipped to 0.88 V and the follower pulled GATE to 2.6 V, faster than the clamp's pull-up could hold it. A PMOS from VIN to N3 in gustr_gain (MSS, W = 2 µm, L = 4 µm), with its gate on SS, now holds N3 up while SS is low. SS is low in power-down and for about 0.3 µs after it, and again whenever the clamp engages, so it also acts through N3 on the pass, where the follower can overpower the clamp at GATE. The full run printed reenable_inrush of 23.4, 26.0 and 19.0 mA at tt, ss and ff.
+
+**The trim range sat low.** The 30 tt samples chose codes 14 to 27, with an untrimmed mean of 1.7743 V and a sigma of 15.4 mV, so a part at the mean minus 4 sigma needed about 1.870 V from the nominal table, which code 31 (1.862 V) did not give. Rtop was shortened with segment 4's move so that the sample mean sits at 1.800 V at code 16. The full run printed a mean of 1.8008 V and a sigma of 16.0 mV over the 30 tt samples, codes 9 to 22 chosen and at most 1.924 V at code 31. Mean ±4 sigma needs codes 4 to 28 of the nominal tt table, so two codes are spare at each end. The nominal ss and ff parts sit 19.7 mV above and 24.0 mV below the nominal tt part at code 16. If their sigma were tt's, they would need about two codes more at each end than the 32 codes give, and a wider step that covered them would put code 31 of the highest tt sample near 1.946 V. signoff samples mismatch at tt only, so this stays on the pending list.
 
 ### Ripple rejection at ss, three attempts
 
