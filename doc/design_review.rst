@@ -301,7 +301,7 @@ netlists, looked for failing cases in the two-path loop with decks of its
 own, on the netlists of commit 2b4098d with the schematic core and nominal
 devices. Its figures are quoted as it printed them. The last column gives the
 runs made here afterwards, from ``signoff run signoff/gustr.toml`` on the
-commit that added these rows unless it says otherwise.
+commit that last changed these rows unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -320,27 +320,26 @@ commit that added these rows unless it says otherwise.
      - high
      - None yet. Capacitors on the cascode gates or from N2 and N2R to VIN
        moved it by less than 0.5 dB in the reviewer's decks.
-     - psrr prints psrr_db = 16.8 dB and eps = 1.01 at ss.
+     - psrr prints psrr_db = 16.7 dB and eps = 0.75 at ss.
        psrr_10k at ss is on the pending list.
    * - J2
      - A step of VIN from 3.6 to 3.0 V in 1 µs at ss, -40 °C, 0.1 mA takes
        the output to 2.05 V, and it stays above 1.872 V for about 1.7 ms.
      - high
-     - A new bench (line_step) with the project rows line_step_peak and
-       line_step_low, at 0.1 and 20 mA. Matched capacitors from N2 and N2R
-       to VIN fix the step but were not kept, because they raised the
-       start-up inrush and broke the brown-out code check at ff (design
-       notes, line step).
-     - line_step prints vout_max = 2.051 V and 1.980 V and vout_min =
-       1.436 V at ss (0.1 and 20 mA). With 2 pF capacitors the same run
-       printed 1.804 and 1.817 V. line_step_peak and line_step_low at ss
-       are on the pending list.
+     - Matched 2 pF capacitors from N2 and N2R to VIN in gustr_gain, with a
+       dead-time hold in gustr_startup that keeps the pass off while VIN
+       ramps (the capacitors alone raised the start-up inrush). A new bench
+       (line_step) with the project rows line_step_peak and line_step_low,
+       at 0.1 and 20 mA.
+     - line_step prints vout_max = 1.815, 1.846 and 1.794 V at tt, ss and ff
+       (2.079 V at ss without the capacitors). vout_min is 1.706 V at ss,
+       20 mA, so line_step_low at ss is on the pending list.
    * - J3
      - A brown-out from 3.6 to 2.0 V and back at 20 mA peaks at 2.01 V (tt),
        2.33 V (ss) and 2.01 V (ff), with 124 to 208 mA of input current.
      - medium
-     - None yet. It has the cause of J2, and no brown-out to 2.0 V has been
-       run here.
+     - The J2 capacitors act on the same cause. No brown-out to 2.0 V has
+       been run here since.
      - The sim bench's brown-out (VIN at 0.8 V with 20 mA, then the reload)
        prints vout_peak and i_peak_brownout. A brown-out to 2.0 V is on the
        pending list.
@@ -360,12 +359,13 @@ commit that added these rows unless it says otherwise.
      - The start-up draws 73 to 95 mA at -40 °C at the end of the input ramp.
      - low
      - A third hold detector on the fast pair keeps FB with FBD while VIN
-       ramps, a PMOS on SS holds N3 up as PD falls, and the divider's MSB
-       segment sits in Rtop (design notes).
-     - startup_inrush prints 39.7 to 49.9 mA over the twelve points, after
+       ramps, a PMOS on SS holds N3 up as PD falls, the divider's MSB
+       segment sits in Rtop, and SS is held low through the ramp's dead time
+       (design notes).
+     - startup_inrush prints 16.4 to 49.8 mA over the twelve points, after
        segment 4 of the divider moved to Rtop so that the register's wake-up
-       no longer steps the target (design notes). reenable_inrush prints
-       23.4, 26.0 and 19.0 mA at tt, ss and ff.
+       no longer steps the target, and the dead-time hold (design notes).
+       reenable_inrush prints 23.3, 20.5 and 18.9 mA at tt, ss and ff.
    * - J7
      - After a trim step from code 31 to code 0 at 0.1 mA the output is
        still about 100 mV high 600 µs later, because the pass cannot sink

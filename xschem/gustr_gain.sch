@@ -1059,3 +1059,10 @@ C {lab_pin.sym} 4180 -200 0 0 {name=l241 lab=SS}
 C {lab_pin.sym} 4220 -230 0 0 {name=l242 lab=VIN}
 C {lab_pin.sym} 4220 -200 0 1 {name=l243 lab=VIN}
 T {N3 pull-up while SS is low: holds the pass off while the gain stage starts after PD falls (a 60 mA spike at ff otherwise), and helps the GATE clamp, which the follower can overpower} 4240 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 -600 0 0 {name=CN2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4500 -630 0 1 {name=l244 lab=N2}
+C {lab_pin.sym} 4500 -570 0 1 {name=l245 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 -600 0 0 {name=CN2R model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4800 -630 0 1 {name=l246 lab=N2R}
+C {lab_pin.sym} 4800 -570 0 1 {name=l247 lab=VIN}
+T {2 pF from N2 and from N2R to VIN, matched: at 14 nA per branch both nodes must follow a fast VIN step together, or the slow pair reads the step as a low output} 4500 -680 0 0 0.2 0.2 {}

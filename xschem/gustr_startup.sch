@@ -684,7 +684,7 @@ spiceprefix=X
 T {the other side, at the NMOS diode voltage: the ramp window sits near 0.9 V of G whatever VIN} 940 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1070 0 1 {name=l141 lab=TSB}
 C {lab_pin.sym} 880 1100 0 0 {name=l142 lab=bias}
-C {lab_pin.sym} 920 1130 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 920 1130 0 1 {name=l143 lab=RB}
 C {lab_pin.sym} 920 1100 0 1 {name=l144 lab=VIN}
 C {iopin.sym} -400 60 0 0 {name=p10 lab=FBD}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1100 0 0 {name=RDA
@@ -724,3 +724,191 @@ C {lab_pin.sym} 1820 770 0 1 {name=l151 lab=replica}
 C {lab_pin.sym} 1780 800 0 0 {name=l152 lab=READY}
 C {lab_pin.sym} 1820 830 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 1820 800 0 1 {name=l154 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1400 0 0 {name=MRD
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1370 0 0 {name=l155 lab=RB}
+C {lab_pin.sym} -20 1400 0 0 {name=l156 lab=RB}
+C {lab_pin.sym} 20 1430 0 0 {name=l157 lab=VSS}
+C {lab_pin.sym} 20 1400 0 1 {name=l158 lab=VSS}
+T {the bias side of the ramp pair returns through a diode} 40 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1400 0 0 {name=MDM
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1370 0 0 {name=l159 lab=DT}
+C {lab_pin.sym} 280 1400 0 0 {name=l160 lab=RB}
+C {lab_pin.sym} 320 1430 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 320 1400 0 1 {name=l162 lab=VSS}
+T {its copy against one PB unit: DT stays high until the bias side takes one of the 12 tail units, well before the target crosses 0 V at about four} 340 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1400 0 0 {name=MDP
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1430 0 0 {name=l163 lab=DT}
+C {lab_pin.sym} 580 1400 0 0 {name=l164 lab=PB}
+C {lab_pin.sym} 620 1370 0 0 {name=l165 lab=VIN}
+C {lab_pin.sym} 620 1400 0 1 {name=l166 lab=VIN}
+T {one PB unit} 640 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1400 0 0 {name=MDL
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1430 0 0 {name=l167 lab=SD}
+C {lab_pin.sym} 880 1400 0 0 {name=l168 lab=G}
+C {lab_pin.sym} 920 1370 0 0 {name=l169 lab=SS}
+C {lab_pin.sym} 920 1400 0 1 {name=l170 lab=VIN}
+T {off once G nears VIN, so the finished ramp, whose tail switch has opened, does not read as dead time} 940 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1400 0 0 {name=MDS
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1370 0 0 {name=l171 lab=SD}
+C {lab_pin.sym} 1180 1400 0 0 {name=l172 lab=DTC}
+C {lab_pin.sym} 1220 1430 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 1220 1400 0 1 {name=l174 lab=VSS}
+T {holds SS low through the dead time: HOLD is raised, N3 and GATE are held up, and the pass stays off while VIN ramps and while the target is below 0 V} 1240 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1400 0 0 {name=MDIP
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1430 0 0 {name=l175 lab=DTB}
+C {lab_pin.sym} 1480 1400 0 0 {name=l176 lab=DT}
+C {lab_pin.sym} 1520 1370 0 0 {name=l177 lab=VIN}
+C {lab_pin.sym} 1520 1400 0 1 {name=l178 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1400 0 0 {name=MDIN
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 1370 0 0 {name=l179 lab=DTB}
+C {lab_pin.sym} 1780 1400 0 0 {name=l180 lab=DT}
+C {lab_pin.sym} 1820 1430 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 1820 1400 0 1 {name=l182 lab=VSS}
+T {DT inverted} 1540 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1400 0 0 {name=MRS2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 1430 0 0 {name=l183 lab=G}
+C {lab_pin.sym} 2080 1400 0 0 {name=l184 lab=DTB}
+C {lab_pin.sym} 2120 1370 0 0 {name=l185 lab=GC}
+C {lab_pin.sym} 2120 1400 0 1 {name=l186 lab=VIN}
+T {keeps the ramp running through the dead time, when SS is held low} 2140 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1400 0 0 {name=MDCP
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 1430 0 0 {name=l187 lab=DTC}
+C {lab_pin.sym} 2380 1400 0 0 {name=l188 lab=DTB}
+C {lab_pin.sym} 2420 1370 0 0 {name=l189 lab=VIN}
+C {lab_pin.sym} 2420 1400 0 1 {name=l190 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 1400 0 0 {name=MDCN
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 1370 0 0 {name=l191 lab=DTC}
+C {lab_pin.sym} 2680 1400 0 0 {name=l192 lab=DTB}
+C {lab_pin.sym} 2720 1430 0 0 {name=l193 lab=VSS}
+C {lab_pin.sym} 2720 1400 0 1 {name=l194 lab=VSS}
+T {DT restored: the SS pull-down and the ramp bypass switch at the same threshold, or an analog DT would hold SS low with the bypass open and stall the ramp} 2440 1330 0 0 0.2 0.2 {}

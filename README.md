@@ -4,7 +4,7 @@ GUSTR is a trimmed 1.8 V linear regulator hard macro on SKY130 for the always-on
 
 The reference and the error amplifier are one circuit. A native NMOS (nfet_05v0_nvt) with its gate tied to its source sets a current, and an enhancement NMOS (nfet_g5v0d10v5) whose gate is FB carries the current of a PMOS diode (N2). A matched PMOS diode on the native branch gives N2R, where N2 sits when both currents are equal. FB settles at a threshold difference plus a kT/q term set by the ratio of the two sizes. Both branches carry two cascodes.
 
-The loop has two paths that meet at N3 in gustr_gain. The divider tap FBD reaches FB through a filter (3 MΩ of res_high_po and 9.8 pF of MIM, a corner near 5 kHz). A slow NMOS pair compares N2 with N2R and carries the DC accuracy. A fast PMOS pair takes the voltage across the filter resistor and carries everything above the filter's corner. Both run from a constant-gm cell whose resistor matches N3's 1.5 MΩ load to VIN. N3 drives a PMOS source follower (n-well on its source), which drives a 2.4 mm PMOS pass device. A switch across the filter resistor is closed (HOLD) while the slow path is out of range, while FB lags far below FBD, or while the soft-start clamp is engaged, so that the filter cannot wind up. The soft start ramps the loop's target from below 0 V by steering a current into FBD, and a GATE clamp set by a pass replica limits the current until READY rises.
+The loop has two paths that meet at N3 in gustr_gain. The divider tap FBD reaches FB through a filter (3 MΩ of res_high_po and 9.8 pF of MIM, a corner near 5 kHz). A slow NMOS pair compares N2 with N2R and carries the DC accuracy. A fast PMOS pair takes the voltage across the filter resistor and carries everything above the filter's corner. Both run from a constant-gm cell whose resistor matches N3's 1.5 MΩ load to VIN. N3 drives a PMOS source follower (n-well on its source), which drives a 2.4 mm PMOS pass device. A switch across the filter resistor is closed (HOLD) while the slow path is out of range, while FB lags far below FBD, or while the soft-start clamp is engaged, so that the filter cannot wind up. The soft start ramps the loop's target from below 0 V by steering a current into FBD and keeps the pass off until the ramp is about to lift the target above 0 V, and a GATE clamp set by a pass replica limits the current until READY rises. Matched 2 pF capacitors from N2 and N2R to VIN make both nodes follow a fast VIN step together.
 
 The trim code sets the divider through binary segments of res_high_po with NMOS switches in the VOUT domain. Segments 0 to 3 sit at the bottom of Rbot. Segment 4 sits at the bottom of Rtop and is shorted for codes 0 to 15, so the reset code 10000 closes no switch and the target does not step when the trim register wakes up during the soft start.
 
@@ -48,24 +48,24 @@ Each figure is from `signoff run signoff/gustr.toml` on the commit that wrote th
 | Row | Limit | tt, 27 °C, 3.3 V | ss, -40 °C, 3.0 V | ff, 125 °C, 3.6 V |
 |---|---|---|---|---|
 | vout_accuracy, after trim, -40 to 125 °C, 3.0 to 3.6 V, 0.1 to 20 mA | 1.728 to 1.872 V | 1.749 to 1.822 V | 1.732 to 1.826 V | 1.761 to 1.809 V |
-| vout_trimmed, 30 mismatch samples | 1.785 to 1.815 V | 1.798 to 1.803 V | | |
-| phase_margin, 0.1 / 20 mA | 45° | 63.2° / 91.0° | 58.9° / 98.5° | 65.6° / 88.9° |
-| load_step | 80 mV | 53.3 mV | 59.8 mV | 60.6 mV |
+| vout_trimmed, 30 mismatch samples | 1.785 to 1.815 V | 1.797 to 1.803 V | | |
+| phase_margin, 0.1 / 20 mA | 45° | 63.1° / 91.0° | 53.0° / 98.1° | 65.6° / 88.9° |
+| load_step | 80 mV | 53.5 mV | 64.1 mV | 60.6 mV |
 | psrr_10k | 35 dB | 36.5 dB | missed (16.7 dB) | 44.2 dB |
-| startup, t_settle at -40 / 125 °C, 3.0 V | 500 µs | 157 / 248 µs | 222 / 291 µs | 132 / 207 µs |
+| startup, t_settle at -40 / 125 °C, 3.0 V | 500 µs | 158 / 249 µs | 230 / 292 µs | 132 / 208 µs |
 | iq | 90 µA | 51.5 µA | | |
-| function, settled output over the sim sequence | 1.728 to 1.872 V | 1.786 to 1.809 V | 1.732 to 1.757 V | 1.784 to 1.810 V |
+| function, settled output over the sim sequence | 1.728 to 1.872 V | 1.786 to 1.809 V | 1.732 to 1.758 V | 1.784 to 1.810 V |
 | trim_sequence, code errors | 0 | 0 | 0 | 0 |
 | startup_peak (project row) | 1.872 V | 1.832 V | 1.855 V | 1.803 V |
-| startup_inrush (project row) | 50 mA | 46.4 mA | 44.5 mA | 49.9 mA |
-| reenable_peak / reenable_inrush (project rows) | 1.872 V / 50 mA | 1.815 V / 23.4 mA | 1.786 V / 26.0 mA | 1.796 V / 19.0 mA |
-| reenable_final (project row) | 1.728 to 1.872 V | 1.813 V | 1.782 V | 1.793 V |
-| line_step_peak / line_step_low, 0.1 and 20 mA (project rows) | 1.872 V / 1.728 V | 1.815 V / 1.773 V | missed (2.079 V / 1.467 V) | 1.793 V / 1.754 V |
+| startup_inrush (project row) | 50 mA | 46.0 mA | 31.1 mA | 49.8 mA |
+| reenable_peak / reenable_inrush (project rows) | 1.872 V / 50 mA | 1.815 V / 23.3 mA | 1.809 V / 20.5 mA | 1.796 V / 18.9 mA |
+| reenable_final (project row) | 1.728 to 1.872 V | 1.813 V | 1.786 V | 1.793 V |
+| line_step_peak / line_step_low, 0.1 and 20 mA (project rows) | 1.872 V / 1.728 V | 1.815 V / 1.773 V | 1.846 V / missed (1.706 V) | 1.794 V / 1.754 V |
 | core_fb_balance, drawn core alone (`signoff/core.toml`) | 0.45 to 0.56 V | met on the extracted layout | | |
 
 The trim searches chose codes 9 to 22 over the 30 tt samples and codes 15, 11 and 19 at nominal tt, ss and ff, and code 31 gave at most 1.924 V. The stretch rows are printed and gate nothing: tc is 154 ppm/°C at tt against 100 ppm/°C, and dropout_2v7 reaches 1.697 V at ss against 1.728 V.
 
-The loop budget for each corner is in `doc/design_notes.md`, the runs at the crossings of the specification's ranges in `doc/crossings.md`, and every row that is missed or not built stands in `signoff/pending` with its reason. The drawn core (gustr_ref_amp) is 5893 µm² (`signoff run signoff/core.toml`, figure gustr_ref_amp.area_um2), DRC clean in Magic and the kit's KLayout deck, and LVS clean. A picture is in `doc/ref_amp_layout.png`. CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 15.5 minutes on commit 2b4098d and 14.1 minutes on commit 1530b9a.
+The loop budget for each corner is in `doc/design_notes.md`, the runs at the crossings of the specification's ranges in `doc/crossings.md`, and every row that is missed or not built stands in `signoff/pending` with its reason. The drawn core (gustr_ref_amp) is 5893 µm² (`signoff run signoff/core.toml`, figure gustr_ref_amp.area_um2), DRC clean in Magic and the kit's KLayout deck, and LVS clean. A picture is in `doc/ref_amp_layout.png`. CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 15.5 minutes on commit 2b4098d and 14.1 minutes on commit 1530b9a (21.8 minutes on commit b973f5f, while a full sign-off run shared the machine).
 
 ## Using it
 

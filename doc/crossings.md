@@ -166,4 +166,4 @@ The stretch rows, which gate nothing, miss tc at ss with high passives (222.5 pp
 
 ## Changes after these runs
 
-These runs predate four changes. A third hold detector on the fast pair keeps FB with FBD while VIN ramps, a PMOS on SS holds N3 up as PD falls, the divider's MSB segment moved to the bottom of Rtop with Rtop shortened to re-centre the trim range, and a line-step bench (`line_step`) was added. The start-up and inrush figures above are therefore those of commit 2b4098d, and the crossings have not been run again on the later netlists.
+These runs predate six changes. A third hold detector on the fast pair keeps FB with FBD while VIN ramps, a PMOS on SS holds N3 up as PD falls, the divider's MSB segment moved to the bottom of Rtop with Rtop shortened to re-centre the trim range, matched 2 pF capacitors tie N2 and N2R to VIN, SS is held low through the soft start's dead time, and a line-step bench (`line_step`) was added. The start-up and inrush figures above are therefore those of commit 2b4098d, and the crossings have not been run again on the later netlists.

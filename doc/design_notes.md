@@ -93,11 +93,13 @@ Without degeneration the pair handed over within about 0.1 V of G at ss, -40 °C
 
 The 52.3 mA that remained was the trim register waking up. Its set flip-flop holds T4 at 0 V until VOUT reaches about 0.81 V and then drives it to VOUT within 2 µs. The MSB switch closed, FBD fell by about 12 mV, and the fast path answered with about 30 mA on top of the ramp's 18 mA before the clamp caught it. An inverter after a reset flip-flop behaves the same, because the kit cells' high-threshold PMOS devices cannot pull an output up below about 0.8 V, so no register output can follow VOUT from the start. A larger ramp capacitor (4.6 pF against 3.5 pF) was tried and not kept. It brought a deck of the tt, -40 °C, 3.6 V startup run to 46.6 mA, but the full run still printed 50.4 and 50.7 mA at ff, -40 °C, and the sim bench stopped at tt because READY rose more than 200 µs after EN.
 
-The divider now needs no switch closed at the reset code. Segment 4 moved from the bottom of Rbot to the bottom of Rtop, as 41 units (the same step as 16 units in Rbot), and its switch is driven by G4, which is T4 inverted and held low while READY is low. Codes 16 to 31 leave it open, so the target does not step when the register wakes up. A DC run of the divider alone gave steps of 4.8 to 6.0 mV from -40 to 125 °C at tt and 5.0 mV from code 15 to 16, against 4.9 to 5.9 mV before. The full run on the commit that made this change printed startup_inrush of 39.7 to 49.9 mA over the twelve points (49.9 mA at ff, -40 °C, 3.6 V, now set by the end of the ramp's dead time).
+The divider now needs no switch closed at the reset code. Segment 4 moved from the bottom of Rbot to the bottom of Rtop, as 41 units (the same step as 16 units in Rbot), and its switch is driven by G4, which is T4 inverted and held low while READY is low. Codes 16 to 31 leave it open, so the target does not step when the register wakes up. A DC run of the divider alone gave steps of 4.8 to 6.0 mV from -40 to 125 °C at tt and 5.0 mV from code 15 to 16, against 4.9 to 5.9 mV before. The full run on the commit that made this change printed startup_inrush of 39.7 to 49.9 mA over the twelve points (49.9 mA at ff, -40 °C, 3.6 V, then set by the end of the ramp's dead time).
 
-**A line step overshoots to 2.05 V at ss.** A step of VIN from 3.6 to 3.0 V in 1 µs at ss, -40 °C and 0.1 mA takes the output to 2.051 V, and 600 µs later it is still at 1.989 V. At 20 mA it peaks at 1.980 V and dips to 1.436 V (`signoff sim signoff/gustr.toml line_step --corner ss`). The same bench holds 1.746 to 1.788 V at tt and 1.729 to 1.768 V at ff. When VIN falls, the PMOS diodes at N2 and N2R turn off, and at 14 nA per branch each node can only follow VIN as its own current discharges the slow pair's gate. The two lag unequally, the slow pair reads the difference as a low output and drives N3 to its floor, and with no load the output falls only through the divider.
+**A line step overshot to 2.05 V at ss.** A step of VIN from 3.6 to 3.0 V in 1 µs at ss, -40 °C and 0.1 mA took the output to 2.051 V, and 600 µs later it was still at 1.989 V. At 20 mA it peaked at 1.980 V and dipped to 1.436 V (`signoff sim signoff/gustr.toml line_step --corner ss`). The same bench held 1.746 to 1.788 V at tt and 1.729 to 1.768 V at ff. When VIN falls, the PMOS diodes at N2 and N2R turn off, and at 14 nA per branch each node can only follow VIN as its own current discharges the slow pair's gate. The two lag unequally, the slow pair reads the difference as a low output and drives N3 to its floor, and with no load the output falls only through the divider.
 
-Matched MIM capacitors from N2 and from N2R to VIN make both nodes follow the step together. With 2 pF each the ss run printed 1.804 V (0.1 mA) and 1.817 V (20 mA), with a dip to 1.679 V at 20 mA. We did not keep them, because in the full run that followed the start-up inrush at tt, -40 °C, 3.6 V rose from 52 to 89 mA (the capacitors inject C·dVIN/dt into both diodes while VIN ramps), the phase margin at ss, 0.1 mA fell from 58.9° to 52.9°, and at ff the sim bench read code 0 instead of 16 at 940 µs, after the brown-out. With 0.5 pF each the ss line step still peaked at 1.949 and 1.973 V and a start-up deck at tt, -40 °C, 3.6 V drew 64.8 mA. line_step_peak and line_step_low at ss are on the pending list.
+Matched MIM capacitors from N2 and from N2R to VIN make both nodes follow the step together. With 2 pF each the ss run printed 1.804 V (0.1 mA) and 1.817 V (20 mA), with a dip to 1.679 V at 20 mA. The first full run with them showed three side effects: the start-up inrush at tt, -40 °C, 3.6 V rose from 52 to 89 mA, because the capacitors inject C·dVIN/dt into both diodes while VIN ramps and the slow pair reads the unequal result as a low output; the phase margin at ss, 0.1 mA fell from 58.9° to 52.9°; and at ff the sim bench read code 0 instead of 16 at 940 µs, after the brown-out. With 0.5 pF each the ss line step still peaked at 1.949 and 1.973 V. The capacitors are kept at 2 pF together with the dead-time hold below, which keeps the pass off while VIN ramps. The full run then printed line_step_peak of 1.815, 1.846 and 1.794 V at tt, ss and ff, and line_step_low of 1.773, 1.706 and 1.754 V. At ss and 20 mA the output still dips below 1.728 V as VIN drops, because the pass VSG takes most of the step with the loop open (ε of 0.75 at ss), so line_step_low at ss is on the pending list.
+
+**The pass conducted while VIN ramped and before the target rose.** Until the soft-start ramp has lifted the target above 0 V the pass has nothing to do, but the slow path can still pull N3 down while VIN ramps (above) or while FB lags FBD at the end of the dead time. gustr_startup now detects the dead time from the ramp pair itself. The bias side of the pair returns through a diode (MRD), and a copy of its current (MDM) is compared with one PB unit at node DT. While that side carries less than one of the twelve tail units, DT is high and holds SS low through MDS, which raises HOLD, holds N3 up through MSS and GATE up through the clamp's pull-up. A PMOS on G in series with MDS (MDL) opens once G nears VIN, so the finished ramp, whose tail switch is open, does not read as dead time. The ramp pauses while SS is low, so a bypass (MRS2) keeps it running through the dead time. DT is restored by two inverters before it drives MDS and MRS2, because an analog DT near its threshold first held SS low with the bypass open and stalled the ramp at G = 0.36 V (a startup deck at tt, -40 °C, 3.6 V never started). The full run printed startup_inrush of 16.4 to 49.8 mA over the twelve points, with t_settle of 132 to 292 µs.
 
 **A 60 mA spike when EN rose at ff.** The re-enable run at ff drew 60 mA for about 0.1 µs, 0.45 µs after EN rose. As PD fell, the sinks at N3 started before the loads, N3 dipped to 0.88 V and the follower pulled GATE to 2.6 V, faster than the clamp's pull-up could hold it. A PMOS from VIN to N3 in gustr_gain (MSS, W = 2 µm, L = 4 µm), with its gate on SS, now holds N3 up while SS is low. SS is low in power-down and for about 0.3 µs after it, and again whenever the clamp engages, so it also acts through N3 on the pass, where the follower can overpower the clamp at GATE. The full run printed reenable_inrush of 23.4, 26.0 and 19.0 mA at tt, ss and ff.
 
