@@ -21,6 +21,7 @@ xpins vout 0 d4 d3 d2 d1 d0 ld pins_idle
 set num_threads=1
 * At the default reltol the kit set flip-flop of bit 4 lost its bit as READY rose at ss
 option reltol=1e-4
+option method=gear
 save v(vout) i(vsup)
 tran 20n 500u 0 50n
 let iin = -i(vsup)

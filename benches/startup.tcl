@@ -53,9 +53,12 @@ set deck [file join $dir startup.sp]
 bench::write_deck $deck "GUSTR start-up on a 10 us input ramp at 1 mA" \
     [circuit $vdd [bench::trim_pins $pins_code $loads]]
 bench::start $deck
-# At the default reltol the kit set flip-flop lost its bit after the load at tt, 125 C, 3.6 V
+# At the default reltol the kit set flip-flop lost its bit after the load at tt, 125 C, 3.6 V.
+# With trapezoidal integration two reset flip-flops flipped together 40 us after a load at
+# ff, 125 C, 3.6 V, with nothing driving them, so the register runs under gear.
 bench::command "option temp=$temp
 option reltol=1e-4
+option method=gear
 save v(vout) i(vsup) v(ready) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
 tran 50n 700u 0 100n"
 
