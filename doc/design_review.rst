@@ -296,10 +296,11 @@ cells from their schematics, at each corner's own temperature and supply
 Fresh review of the two-path loop
 ---------------------------------
 
-One more reviewer, given only the specification, the plan and the leaf
+A fresh review, given only the specification, the plan and the leaf
 netlists, looked for failing cases in the two-path loop with decks of its
-own, on the netlists of commit 2b4098d with the schematic core and nominal
-devices. Its figures are quoted as it printed them. The last column gives the
+own, on the leaf netlists of about commit 2b4098d (the fast-pair hold
+detector was added to gustr_gain while it ran), with the schematic core and
+nominal devices. Its figures are quoted as it printed them. The last column gives the
 runs made here afterwards, from ``signoff run signoff/gustr.toml`` on the
 commit that last changed these rows unless it says otherwise.
 
@@ -314,12 +315,12 @@ commit that last changed these rows unless it says otherwise.
      - Covered by, and what it printed
    * - J1
      - Ripple rejection at ss, -40 °C, 10 kHz, 20 mA is 19.0 dB in the
-       reviewer's deck. With the loop open, the output ripple is about 1.5
+       review's deck. With the loop open, the output ripple is about 1.5
        times the VIN ripple, and it enters through the reference and the
        gain stage.
      - high
      - None yet. Capacitors on the cascode gates or from N2 and N2R to VIN
-       moved it by less than 0.5 dB in the reviewer's decks.
+       moved it by less than 0.5 dB in the review's decks.
      - psrr prints psrr_db = 16.7 dB and eps = 0.75 at ss.
        psrr_10k at ss is on the pending list.
    * - J2

@@ -65,7 +65,7 @@ Each figure is from `signoff run signoff/gustr.toml` on the commit that wrote th
 
 The trim searches chose codes 9 to 22 over the 30 tt samples and codes 15, 11 and 19 at nominal tt, ss and ff, and code 31 gave at most 1.924 V. The stretch rows are printed and gate nothing: tc is 154 ppm/°C at tt against 100 ppm/°C, and dropout_2v7 reaches 1.697 V at ss against 1.728 V.
 
-The loop budget for each corner is in `doc/design_notes.md`, the runs at the crossings of the specification's ranges in `doc/crossings.md`, and every row that is missed or not built stands in `signoff/pending` with its reason. The drawn core (gustr_ref_amp) is 5893 µm² (`signoff run signoff/core.toml`, figure gustr_ref_amp.area_um2), DRC clean in Magic and the kit's KLayout deck, and LVS clean. A picture is in `doc/ref_amp_layout.png`. CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 15.5 minutes on commit 2b4098d and 14.1 minutes on commit 1530b9a (21.8 minutes on commit b973f5f, while a full sign-off run shared the machine). The run on commit 65cf874 failed, because two trim register flip-flops flipped in the startup bench under trapezoidal integration (design notes).
+The loop budget for each corner is in `doc/design_notes.md`, the runs at the crossings of the specification's ranges in `doc/crossings.md`, and every row that is missed or not built stands in `signoff/pending` with its reason. The drawn core (gustr_ref_amp) is 5893 µm² (`signoff run signoff/core.toml`, figure gustr_ref_amp.area_um2), DRC clean in Magic and the kit's KLayout deck, and LVS clean. A picture is in `doc/ref_amp_layout.png`. CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 15.5 minutes on commit 2b4098d and 14.1 minutes on commit 1530b9a (21.8 minutes on commit b973f5f, while a full sign-off run shared the machine). The run on commit 65cf874 failed, because two trim register flip-flops flipped in the startup bench under trapezoidal integration (design notes). With gear integration, commit 8f1b028 passed in 20.8 minutes.
 
 ## Using it
 
