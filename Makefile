@@ -39,7 +39,8 @@ include layout/layout.mk
 rtl: build/rtl/gustr_trim_reg.spice
 
 build/rtl/gustr_trim_reg.spice: rtl/gustr_trim_reg.sv scripts/synth_trim_reg.tcl
-	PDK_ROOT=$(PDK_ROOT) tclsh scripts/synth_trim_reg.tcl
+	@mkdir -p build/rtl
+	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l build/rtl/gustr_trim_reg.yosys.log -c scripts/synth_trim_reg.tcl
 
 # Trim code from measured outputs, make trim MEAS=codes.csv
 trim:
@@ -70,3 +71,17 @@ signoff: build
 	done; exit $$status
 
 test: build test-tcl signoff
+
+# Trim register through the OpenROAD flow on sky130hd, make flow NUM_CORES=2
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK ?= build/flow
+.PHONY: flow logic
+
+flow:
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(abspath $(FLOW_WORK)) $(if $(NUM_CORES),NUM_CORES=$(NUM_CORES))
+
+# Self-checking bench around the model and the reset test, in Icarus
+logic:
+	tclsh benches/logic.tcl

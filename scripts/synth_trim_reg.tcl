@@ -1,7 +1,6 @@
-#!/usr/bin/env tclsh
 # Map gustr_trim_reg onto sky130_fd_sc_hd and write its SPICE netlist with the kit cells it uses.
+# Runs inside Yosys: yosys -c scripts/synth_trim_reg.tcl
 
-package require Tcl 8.6
 package require json
 
 set top gustr_trim_reg
@@ -12,14 +11,12 @@ set library $pdk/sky130A/libs.ref/sky130_fd_sc_hd
 set liberty $library/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set kit_spice $library/spice/sky130_fd_sc_hd.spice
 set ports {VPWR VGND rst_n ld d4 d3 d2 d1 d0 q4 q3 q2 q1 q0}
+set supplies {VPWR VPWR VPB VPWR VGND VGND VNB VGND}
 
-foreach path [list $source $liberty $kit_spice] {
-    if {![file readable $path]} {
-        puts stderr "synth_trim_reg: cannot read $path"
-        exit 1
-    }
+proc fail {message} {
+    puts stderr "synth_trim_reg: $message"
+    exit 1
 }
-file mkdir $out
 
 proc read_text {path} {
     set channel [open $path r]
@@ -28,60 +25,18 @@ proc read_text {path} {
     return $text
 }
 
-# Synthesis
-# abc writes its scratch files under TMPDIR.
-set env(TMPDIR) /tmp
-set script [join [list \
-    "read_liberty -lib $liberty" \
-    "read_slang $source --top $top" \
-    "synth -top $top -flatten" \
-    "dfflibmap -liberty $liberty" \
-    "abc -liberty $liberty" \
-    "opt_clean -purge" \
-    "stat -liberty $liberty" \
-    "check -assert" \
-    "write_verilog -noattr $out/$top.v" \
-    "write_json $out/$top.json"] "; "]
-if {[catch {exec yosys -q -l $out/$top.yosys.log -p $script 2>@ stderr} message]} {
-    puts stderr "synth_trim_reg: yosys failed, see $out/$top.yosys.log\n$message"
-    exit 1
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
-set design [dict get [json::json2dict [read_text $out/$top.json]] modules $top]
 
-# Net names by bit
-# Bus bits are named without brackets (d[4] becomes d4) to match the macro's SPICE ports.
-set nets [dict create]
-dict for {name port} [dict get $design ports] {
-    set bits [dict get $port bits]
-    if {[llength $bits] == 1} {
-        dict set nets [lindex $bits 0] $name
-    } else {
-        set index 0
-        foreach bit $bits {
-            dict set nets $bit $name$index
-            incr index
-        }
+foreach path [list $source $liberty $kit_spice] {
+    if {![file readable $path]} {
+        fail "cannot read $path"
     }
 }
-
-# Port check
-set named [list VPWR VGND]
-foreach bit [dict keys $nets] {
-    lappend named [dict get $nets $bit]
-}
-if {[lsort $named] ne [lsort $ports]} {
-    puts stderr "synth_trim_reg: ports [lsort $named] do not match $ports"
-    exit 1
-}
-
-# Internal nets
-dict for {name net} [dict get $design netnames] {
-    foreach bit [dict get $net bits] {
-        if {![dict exists $nets $bit]} {
-            dict set nets $bit [regsub -all {[^A-Za-z0-9_]} $name _]_$bit
-        }
-    }
-}
+file mkdir $out
 
 # Kit cell definitions
 # A few of the kit's .subckt lines go on over + lines, so pins are gathered up to the first device.
@@ -110,52 +65,106 @@ foreach line [split [read_text $kit_spice] \n] {
     }
 }
 
-# Instances
-# The kit's pin order differs from cell to cell, so every X line follows the cell's own .subckt line.
-set supplies {VGND VGND VNB VGND VPB VPWR VPWR VPWR}
-set lines {}
-set used {}
-foreach name [lsort -dictionary [dict keys [dict get $design cells]]] {
-    set cell [dict get $design cells $name]
-    set type [dict get $cell type]
+# Synthesis
+# abc writes its scratch files under TMPDIR.
+set env(TMPDIR) /tmp
+yosys read_liberty -lib $liberty
+yosys read_slang -D USE_POWER_PINS $source --top $top
+yosys synth -top $top -flatten
+yosys dfflibmap -liberty $liberty
+yosys abc -liberty $liberty
+yosys opt_clean -purge
+yosys stat -liberty $liberty
+yosys check -assert
+yosys write_verilog -noattr $out/$top.v
+yosys write_json $out/$top.json
+set design [dict get [json::json2dict [read_text $out/$top.json]] modules]
+
+# Kit pin order for the cells used
+# Liberty's blackboxes carry no supplies and their own pin order, so each used cell
+# is declared again with the pins of its kit .subckt line, supplies included.
+set instances [dict get $design $top cells]
+set used [dict create]
+dict for {name instance} $instances {
+    dict incr used [dict get $instance type]
+}
+set declarations {}
+dict for {type count} $used {
     if {![dict exists $kit_pins $type]} {
-        puts stderr "synth_trim_reg: $type is not in $kit_spice"
-        exit 1
+        fail "$type is not in $kit_spice"
     }
-    set connections [dict get $cell connections]
-    set instance X[llength $lines]
-    set line $instance
-    foreach pin [dict get $kit_pins $type] {
-        if {[dict exists $supplies $pin]} {
-            append line " [dict get $supplies $pin]"
-        } elseif {[dict exists $connections $pin]} {
-            set bit [lindex [dict get $connections $pin] 0]
-            if {![dict exists $nets $bit]} {
-                puts stderr "synth_trim_reg: $type pin $pin is tied to constant $bit"
-                exit 1
-            }
-            append line " [dict get $nets $bit]"
-        } elseif {$pin eq "Q_N"} {
-            append line " ${instance}_$pin"
-        } else {
-            puts stderr "synth_trim_reg: $type pin $pin is not connected"
-            exit 1
+    set liberty_ports [dict get $design $type ports]
+    set pins [dict get $kit_pins $type]
+    set logic_pins {}
+    foreach pin $pins {
+        if {![dict exists $supplies $pin]} {
+            lappend logic_pins $pin
         }
     }
-    lappend lines "$line $type"
-    dict incr used $type
+    if {[lsort [dict keys $liberty_ports]] ne [lsort $logic_pins]} {
+        fail "$type has pins [lsort [dict keys $liberty_ports]] in Liberty and $pins in the kit's SPICE"
+    }
+    set body {}
+    foreach pin $pins {
+        if {[dict exists $supplies $pin]} {
+            append body "  inout $pin;\n"
+        } else {
+            append body "  [dict get $liberty_ports $pin direction] $pin;\n"
+        }
+    }
+    append declarations "(* blackbox *)\nmodule $type ([join $pins {, }]);\n$body" "endmodule\n\n"
+}
+write_text $out/${top}_cells.v $declarations
+yosys read_verilog -overwrite $out/${top}_cells.v
+
+# Inputs left open
+dict for {name instance} $instances {
+    set type [dict get $instance type]
+    dict for {pin port} [dict get $design $type ports] {
+        if {[dict get $port direction] eq "input" && ![dict exists $instance connections $pin]} {
+            fail "$type $name has $pin open"
+        }
+    }
 }
 
-# SPICE netlist
-set channel [open $out/$top.spice w]
-puts $channel "* $top mapped onto sky130_fd_sc_hd, written by scripts/synth_trim_reg.tcl"
-puts $channel "\n.subckt $top $ports"
-puts $channel [join $lines \n]
-puts $channel ".ends $top"
-dict for {type count} $used {
-    puts $channel "\n[dict get $kit_cells $type]"
+# Supplies
+yosys cd $top
+dict for {name instance} $instances {
+    foreach pin [dict get $kit_pins [dict get $instance type]] {
+        if {[dict exists $supplies $pin]} {
+            yosys connect -port $name $pin [dict get $supplies $pin]
+        }
+    }
 }
-close $channel
+yosys cd ..
+
+yosys check -assert
+
+# write_spice leaves the top module's .subckt lines out, so the top attribute is cleared first.
+yosys setattr -mod -unset top $top
+yosys write_spice -big_endian -neg VGND -pos VPWR $out/$top.yosys.spice
+
+# SPICE netlist
+set text "* $top mapped onto sky130_fd_sc_hd, written by scripts/synth_trim_reg.tcl with Yosys write_spice\n\n"
+set written {}
+foreach line [split [read_text $out/$top.yosys.spice] \n] {
+    if {[string match "\\**" $line] || $line eq ""} {
+        continue
+    }
+    if {[regexp -nocase {^\.(subckt|ends) (.*)$} $line -> keyword rest]} {
+        set line ".[string tolower $keyword] $rest"
+    }
+    # Bus bits lose their dot (d.4 becomes d4), as spice/gustr.spice connects them by these names.
+    regsub -all {\m([dq])\.([0-4])\M} $line {\1\2} line
+    append text $line \n
+}
+if {![regexp -line "^\\.subckt $top (.*)\$" $text -> written] || $written ne $ports} {
+    fail "Yosys wrote the ports of $top as '$written', not '$ports'"
+}
+dict for {type count} $used {
+    append text \n [dict get $kit_cells $type] \n
+}
+write_text $out/$top.spice $text
 
 dict for {type count} $used {
     puts "$top: $count x $type"
