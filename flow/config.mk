@@ -15,8 +15,9 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/gustr_trim_reg.sdc
 
 # Timing corners
-# The register runs from VOUT, 1.728 to 1.872 V. The kit's ss -40 C 1.60 V and
-# ff -40 C 1.95 V views bracket that range with margin on both sides.
+# The register runs from VOUT, 1.728 to 1.872 V. The kit's ss 1.60 V and ff 1.95 V
+# views bracket that range with margin. At 1.60 V the ss view is slower at -40 C
+# than at 100 C, and the kit has no view at 125 C.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
