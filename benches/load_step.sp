@@ -39,5 +39,16 @@ echo "dv_rise = $&dv_rise"
 echo "dv_fall = $&dv_fall"
 echo "dv = $&dv"
 echo "start_drift = $&start_drift"
+
+* VOUT on a 0.1 us grid for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+set step_plot = $curplot
+setplot new
+compose time start=0 stop=300u step=0.1u
+settype time time
+setscale time
+let vout = interpolate({$step_plot}.v(vout))
+wrdata load_step.txt vout
 .endc
 .end

@@ -27,6 +27,11 @@ let rej_db = -db(v(vout)/v(sup))
 meas ac psrr_db find rej_db at=10k
 meas ac psrr_1meg_db find rej_db at=1meg
 
+* curve for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rej_db
+
 * With VOUT held, the loop is open: eps is the share of VIN ripple that GATE does not follow,
 * and i_pass_per_v the pass current per volt of ripple, its own output conductance included.
 alter chold 1

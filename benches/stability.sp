@@ -103,5 +103,10 @@ if deg_min < -180
 else
   echo "note: phase stays above -180 degrees up to 100 MHz, no gain margin"
 end
+
+* curve for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_db loop_deg
 .endc
 .end

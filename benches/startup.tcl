@@ -86,4 +86,17 @@ if {$settle ne ""} {
 } else {
     puts [format "note: no t_settle, the final output %.4f V lies outside 1.728 to 1.872 V" $final]
 }
+
+# Curves for the datasheet plot, on a 0.5 us grid
+bench::command "set wr_singlescale
+set wr_vecnames
+set wave_plot = \$curplot
+setplot new
+compose time start=0 stop=700u step=0.5u
+settype time time
+setscale time
+let vout = interpolate({\$wave_plot}.v(vout))
+let ready = interpolate({\$wave_plot}.v(ready))
+let iin = interpolate({\$wave_plot}.iin)
+wrdata startup.txt vout ready iin"
 bench::stop
