@@ -70,3 +70,24 @@ signoff: build
 	done; exit $$status
 
 test: build test-tcl signoff
+
+# Datasheet from the recorded runs in doc/runs, with no simulation and no matplotlib
+.PHONY: datasheet plots
+
+datasheet:
+	python3 scripts/datasheet.py
+
+# Plots from the curves that the benches leave in a run's folders, for example
+# make plots RUN=build/signoff/gustr/spec PLOT_COMMIT=<commit of the run's circuit>.
+# PLOTS picks some of loop load_step startup psrr vout_temp layout (all by default).
+PLOT_VENV := build/venv
+RUN ?= build/signoff/gustr/spec
+PLOTS ?=
+PLOT_COMMIT ?= $(shell git rev-parse --short HEAD)
+
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib
+
+plots: $(PLOT_VENV)/bin/python
+	$(PLOT_VENV)/bin/python scripts/plots.py $(addprefix --run ,$(RUN)) --commit $(PLOT_COMMIT) $(PLOTS)
