@@ -46,7 +46,12 @@ proc count {text name log} {
 # Expected VOUT per code
 set table [need [file join $root tests cases vout_codes_tt.csv]]
 set channel [open $table r]
-set lines [split [string trim [read $channel]] \n]
+set lines {}
+foreach line [split [string trim [read $channel]] \n] {
+    if {![string match #* $line]} {
+        lappend lines $line
+    }
+}
 close $channel
 if {[string trim [lindex $lines 0]] ne "code,vout"} {
     fail "$table does not begin with the header code,vout"

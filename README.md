@@ -35,8 +35,8 @@ The trim code sets the divider through binary segments of res_high_po with NMOS 
 | VSS | ground | | |
 | VOUT | output | 1.8 V | regulated output, 1 µF external (ESR 10 mΩ, ESL 1 nH), 0.1 to 20 mA |
 | EN | input | VIN | enable, active high, Schmitt input; a 1.8 V or 3.3 V high enables (it tripped between 0.74 and 1.11 V in block runs of gustr_startup at the three corners) |
-| TRIM_D[4:0] | input | VOUT | trim code, binary |
-| TRIM_LD | input | VOUT | rising edge loads TRIM_D while READY is high, from 20 to 200 µs after READY rises, so that the output settles within 500 µs of the input ramp |
+| TRIM_D[4:0] | input | VOUT | trim code, binary, steady from 50 ns before each rising edge of TRIM_LD until the edge (the flow's constraints) |
+| TRIM_LD | input | VOUT | rising edge loads TRIM_D while READY is high, from 20 to 200 µs after READY rises, so that the output settles within 500 µs of the input ramp; at most 10 MHz |
 | READY | output | VOUT | high once VOUT has passed its threshold (1.30 V rising, 1.17 V falling at tt in a block run of gustr_startup), low while EN is low; the trim register is reset to 10000 while it is low |
 
 The integrator loads TRIM_D after every rise of READY, because a brown-out or a low EN returns the register to 10000.
@@ -75,7 +75,13 @@ On a fresh machine with the SKY130 PDK in `$PDK_ROOT`, xschem, ngspice, Magic, n
 make sim                     # whole regulator in transient at tt, 27 C, 3.3 V
 make sim CORNER=ss TEMP=-40 VIN=3.0
 make test                    # Tcl tests, then signoff run on every configuration in signoff/
+make model CORNER=ss         # real-number model against the transistors at one corner
+make logic                   # trim register around the model, and the reset test, in Icarus
+make flow NUM_CORES=2        # trim register through the OpenROAD flow on sky130hd
+make datasheet               # doc/datasheet.md from the recorded runs in doc/runs
 ```
+
+These also need Icarus Verilog, Verilator and OpenROAD-flow-scripts (`$FLOW_HOME`). `make plots` redraws the datasheet's plots from the curves that the benches leave in a sign-off run's folders, and installs matplotlib into `build/venv` for it.
 
 `make netlist` writes the leaf netlists from `xschem/` into `build/xschem/`, `make layout` draws gustr_ref_amp in Magic and runs DRC, extraction and netgen LVS (`make layout-png` redraws the picture), `make rtl` maps the trim register onto sky130_fd_sc_hd, and `make trim MEAS=codes.csv` prints the code that `gustr::trim` picks from a file of measured outputs (header `code,vout`, one row for each of the codes 0 to 31). The production trim procedure is `gustr::trim` in `tcl/gustr/`. The tester should measure the codes in rising order. The pass device cannot pull the output down, so after a step from code 31 to code 0 at 0.1 mA the output stayed about 100 mV high for more than 600 µs in a review deck at ss, -40 °C.
 
@@ -88,8 +94,10 @@ Sign-off needs the `signoff` command, which is not part of this repository. Only
 | `xschem/` | leaf cells, the sources of the circuit |
 | `layout/` | the drawn core: `ref_amp.tcl` (Magic), extraction, LVS and the picture |
 | `spice/gustr.spice` | `gustr_core` and `gustr`, hand-written |
-| `rtl/`, `scripts/` | the trim register and its mapping onto kit cells |
-| `benches/` | ngspice decks and the Tcl command benches `trim` and `sim` |
+| `rtl/`, `scripts/` | the trim register, its mapping onto kit cells (Yosys `write_spice`), the datasheet, plot and area scripts |
+| `model/` | the real-number model `gustr_model.sv` and its typical parameters |
+| `flow/` | the trim register's OpenROAD configuration and constraints |
+| `benches/` | ngspice decks, the Tcl command benches (`trim`, `startup`, `sim`, `model`, `logic`, `flow`) and the register's testbenches |
 | `tcl/gustr/` | the trim procedure |
 | `signoff/` | the configurations (`gustr.toml` for the regulator, `core.toml` for the drawn core), the copies of the specification's locked limits, and the pending list |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet with its plots, the recorded runs behind it (`doc/runs/`), the design review table and the design notes |
