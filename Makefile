@@ -60,6 +60,15 @@ build: netlist rtl build/rtl/bench_cells.spice layout
 sim: build
 	@tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(VIN) $(NETLISTS)
 
+# Model against the transistors at one corner, make model CORNER=ss.
+# SAVE=1 on a tt run refreshes model/gustr_model_tt.svh and tests/cases/vout_codes_tt.csv.
+MODEL_RUN := build/signoff/gustr.sim.model/spec/model/$(CORNER)
+.PHONY: model
+
+model: build
+	signoff sim signoff/gustr.toml model --corner $(CORNER)
+	@tclsh scripts/model_table.tcl $(if $(SAVE),-save) $(MODEL_RUN)
+
 # Every configuration in signoff/ is run whole, after the Tcl tests.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
