@@ -108,8 +108,9 @@ proc sweep {folder name range vectors} {
         }
         lappend rows $fields
     }
-    if {[llength $rows] == 0} {
-        error "$name.txt holds no sweep"
+    lassign $range from to step
+    if {[llength $rows] != int(round(($to - $from) / $step)) + 1} {
+        error "$name.txt holds [llength $rows] points of the sweep $range"
     }
     return $rows
 }
@@ -269,22 +270,23 @@ bench::start [file join $folder brownout.sp]
 bench::command "option temp=$temp
 save v(vout) v(vin) v(ready) i(vsup)
 tran 100n 900u 0 200n"
-set band_at [bench::measure "when v(vout)=1.728 fall=1"]
-set band_vin [bench::measure "find v(vin) at=$band_at"]
+set regulated [bench::measure "find v(vout) at=9u"]
+set drop_at [bench::measure "when v(vout)=[expr {$regulated - 0.05}] fall=1"]
+set drop_vin [bench::measure "find v(vin) at=$drop_at"]
 bench::command "let iin = -i(vsup)"
-set band_current [bench::measure "find iin at=$band_at"]
+set drop_current [bench::measure "find iin at=$drop_at"]
 set fall_at [bench::measure "when v(ready)=0.9 fall=1"]
 set vin_ready_fall [bench::measure "find v(vin) at=$fall_at"]
 set rise_at [bench::measure "when v(ready)=0.9 rise=1"]
 set vin_ready_rise [bench::measure "find v(vin) at=$rise_at"]
 bench::stop
-if {$fall_at <= $band_at || $rise_at <= 430e-6} {
+if {$fall_at <= $drop_at || $rise_at <= 430e-6} {
     error "brown-out run: READY fell at $fall_at s and rose at $rise_at s, out of order"
 }
-set dropout [expr {($band_vin - 1.728) / $band_current}]
+set dropout [expr {($drop_vin - $regulated + 0.05) / $drop_current}]
 plausible "dropout resistance" $dropout 0.1 1000
 note "brown-out run done at [expr {([clock milliseconds] - $began) / 1000.0}] s"
-note "brown-out: VOUT left the band at VIN $band_vin V and $band_current A, READY fell at VIN $vin_ready_fall V and rose at $vin_ready_rise V"
+note "brown-out: VOUT fell 50 mV below $regulated V at VIN $drop_vin V and $drop_current A, READY fell at VIN $vin_ready_fall V and rose at $vin_ready_rise V"
 
 # Model parameters
 proc real_param {out name value comment} {
@@ -343,7 +345,7 @@ foreach {name label} {line "V/V at 1 mA" line_heavy "V/V at 20 mA" rout_light "o
     }
 }
 puts $out "\n// Brown-out, gustr_core at $temp C, 90 ohm load, VIN from $vdd V to 1 V and back at 5.75 V/ms"
-real_param $out DROPOUT_RESISTANCE $dropout "ohm, (VIN - VOUT)/IIN where VOUT leaves the band"
+real_param $out DROPOUT_RESISTANCE $dropout "ohm, (VIN - VOUT)/IIN where VOUT has fallen 50 mV"
 real_param $out VIN_READY_FALL $vin_ready_fall "V, READY falls"
 real_param $out VIN_READY_RISE $vin_ready_rise "V, READY rises again"
 puts $out "\n// Start-up, gustr_core at $temp C and $vdd V, EN rising, 1.8 kohm load, code 16"
@@ -429,7 +431,7 @@ foreach results [list $icarus $verilator] {
         }
     }
     foreach row $trimmed {
-        set t [expr {int([lindex $row 0])}]
+        set t [expr {int(round([lindex $row 0]))}]
         if {abs([expect $results "temp $t"] - [fitted $code_model $t]) > 1e-6} {
             error "model at $t C gives [expect $results "temp $t"] V, its fits [fitted $code_model $t] V"
         }
@@ -456,7 +458,7 @@ puts $csv "temp,vout_transistors,vout_icarus,vout_verilator"
 set vout_error 0.0
 foreach row $trimmed {
     lassign $row t transistors
-    set key "temp [expr {int($t)}]"
+    set key "temp [expr {int(round($t))}]"
     set from_icarus [expect $icarus $key]
     set from_verilator [expect $verilator $key]
     puts $csv [format "%g,%.6f,%.6f,%.6f" $t $transistors $from_icarus $from_verilator]

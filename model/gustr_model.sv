@@ -3,11 +3,11 @@
 // Real-number model of the GUSTR regulator for logic benches. The loop holds the
 // divider tap at the reference's feedback voltage, so the output is VFB(T) over the
 // divider ratio of the trim code, moved by the line and load terms and limited by
-// the pass device's dropout. EN and a VIN above the start-up block's threshold start
-// a ramp after a dead time, and READY rises a fixed delay later; either one going
-// away drops READY and the output at once. The parameters come from block runs at
-// one corner (benches/model.tcl) and are read from an include file, by default
-// gustr_model_tt.svh, so compile with the model folder on the include path.
+// the pass device's dropout. EN with VIN above the start-up block's threshold starts
+// a ramp after a dead time and raises READY a fixed delay later, and losing either
+// drops READY and the output at once. The parameters come from block runs at one
+// corner (benches/model.tcl) and are read from an include file, by default
+// gustr_model_tt.svh, so the model folder goes on the include path.
 module gustr_model (
   input  real        vin,     // V
   input  real        iload,   // A, into the load
@@ -63,9 +63,10 @@ module gustr_model (
          + at_hot * (t - COLD) * (t - ROOM) / ((HOT - COLD) * (HOT - ROOM));
   endfunction
 
-  // The output falls faster from 0.1 to 1 mA than above, where the pass device
-  // leaves weak inversion, so the load term has two slopes. The line sensitivity
-  // is taken as linear in the load between its 1 and 20 mA values.
+  // The loop gain falls with the pass device's transconductance at light load, so
+  // the output moves about eight times more per milliampere below 1 mA than above,
+  // and the load term has two slopes. The line sensitivity is taken as linear in
+  // the load between its 1 and 20 mA values.
   function automatic real load_drop(input real i, input real t);
     if (i < ILOAD_NOMINAL)
       return over_temp(t, ROUT_LIGHT_COLD, ROUT_LIGHT_ROOM, ROUT_LIGHT_HOT) * (i - ILOAD_NOMINAL);
