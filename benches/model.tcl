@@ -160,7 +160,7 @@ note "divider runs done at [expr {([clock milliseconds] - $began) / 1000.0}] s"
 # gmin stepping first, as ngspice does by default, and the two agreed within
 # 0.13 mV at the output at tt and ss. The default is the fallback.
 proc core_runs {folder options} {
-    global search code_transistors trimmed feedback line line_heavy rout_light rout_heavy
+    global search code_transistors trimmed feedback line line_heavy rout_light rout_heavy heavy
     bench::start [file join $folder core.sp]
     bench::command "set wr_singlescale\nset wr_vecnames\n$options"
 
@@ -196,6 +196,7 @@ proc core_runs {folder options} {
         set line_heavy($name) [expr {($level(3.6,2e-2) - $level(3.0,2e-2)) / 0.6}]
         set rout_light($name) [expr {($level(3.3,1e-4) - $level(3.3,1e-3)) / 0.9e-3}]
         set rout_heavy($name) [expr {($level(3.3,1e-3) - $level(3.3,2e-2)) / 19e-3}]
+        set heavy($name) $level(3.3,2e-2)
         note "core code 16, $t C: line $line($name) and $line_heavy($name) V/V at 1 and 20 mA,\
             output resistance $rout_light($name) and $rout_heavy($name) ohm below and above 1 mA"
     }
@@ -251,7 +252,7 @@ plausible "start-up ramp" $ramp_rate 100.0 1e6
 note "start-up run done at [expr {([clock milliseconds] - $began) / 1000.0}] s"
 note "start-up: READY $t_ready s after EN with VOUT at $ramp_to V, ramp $ramp_rate V/s from $t_dead s"
 
-# Brown-out: VIN falls slowly to 1 V and comes back with 20 mA of load
+# Brown-out: VIN falls slowly to 1 V and comes back, 20 mA of load at 1.8 V
 set folder [file join $dir brownout]
 file mkdir $folder
 bench::write_deck [file join $folder brownout.sp] "GUSTR core brown-out" "
@@ -268,25 +269,55 @@ xcode vout 0 t0 t1 t2 t3 t4 code_drive code=16
 "
 bench::start [file join $folder brownout.sp]
 bench::command "option temp=$temp
-save v(vout) v(vin) v(ready) i(vsup)
+save v(vout) v(vin) v(ready)
 tran 100n 900u 0 200n"
-set regulated [bench::measure "find v(vout) at=9u"]
-set drop_at [bench::measure "when v(vout)=[expr {$regulated - 0.05}] fall=1"]
-set drop_vin [bench::measure "find v(vin) at=$drop_at"]
-bench::command "let iin = -i(vsup)"
-set drop_current [bench::measure "find iin at=$drop_at"]
 set fall_at [bench::measure "when v(ready)=0.9 fall=1"]
 set vin_ready_fall [bench::measure "find v(vin) at=$fall_at"]
 set rise_at [bench::measure "when v(ready)=0.9 rise=1"]
 set vin_ready_rise [bench::measure "find v(vin) at=$rise_at"]
 bench::stop
-if {$fall_at <= $drop_at || $rise_at <= 430e-6} {
+if {$fall_at >= 430e-6 || $rise_at <= 430e-6} {
     error "brown-out run: READY fell at $fall_at s and rose at $rise_at s, out of order"
 }
-set dropout [expr {($drop_vin - $regulated + 0.05) / $drop_current}]
-plausible "dropout resistance" $dropout 0.1 1000
 note "brown-out run done at [expr {([clock milliseconds] - $began) / 1000.0}] s"
-note "brown-out: VOUT fell 50 mV below $regulated V at VIN $drop_vin V and $drop_current A, READY fell at VIN $vin_ready_fall V and rose at $vin_ready_rise V"
+note "brown-out: READY fell at VIN $vin_ready_fall V and rose at $vin_ready_rise V"
+
+# Dropout at -40, 27 and 125 C: VIN ramps down at 20 mA until VOUT has fallen
+# 50 mV below its level at 3.3 V. The ramp is slow enough that the capacitor
+# takes only a quarter of the load.
+foreach {name t} {cold -40 room 27 hot 125} {
+    set folder [file join $dir dropout_$name]
+    file mkdir $folder
+    bench::write_deck [file join $folder dropout.sp] "GUSTR core dropout at $t C" "
+vsup sup 0 pwl(0 3.3 5u 3.3 305u 1.8)
+rsup sup vin 0.1
+ven en_src 0 3.3
+ren en_src en 1k
+iload vout 0 20m
+cout vout cesr 1u
+resr cesr cesl 10m
+lesl cesl 0 1n
+xcore vin 0 vout en ready t0 t1 t2 t3 t4 gustr_core
+xcode vout 0 t0 t1 t2 t3 t4 code_drive code=16
+"
+    bench::start [file join $folder dropout.sp]
+    set level [expr {$heavy($name) - 0.05}]
+    bench::command "option temp=$t
+save v(vout) v(vin) i(vsup)
+stop when v(vout) < $level
+tran 100n 305u 0 200n"
+    plausible "VOUT at 3.3 V, 20 mA and $t C in the dropout run" [bench::measure "find v(vout) at=1u"] \
+        [expr {$level + 0.04}] 2.5
+    set drop_at [bench::measure "when v(vout)=$level fall=1"]
+    set drop_vin [bench::measure "find v(vin) at=$drop_at"]
+    bench::command "let iin = -i(vsup)"
+    set drop_current [bench::measure "find iin at=$drop_at"]
+    bench::stop
+    set dropout($name) [plausible "dropout resistance at $t C" \
+        [expr {($drop_vin - $level) / $drop_current}] 1.0 1000.0]
+    note "dropout at $t C: VOUT $level V at VIN $drop_vin V and $drop_current A, $dropout($name) ohm"
+}
+note "dropout runs done at [expr {([clock milliseconds] - $began) / 1000.0}] s"
 
 # Model parameters
 proc real_param {out name value comment} {
@@ -344,8 +375,11 @@ foreach {name label} {line "V/V at 1 mA" line_heavy "V/V at 20 mA" rout_light "o
         real_param $out [string toupper ${name}_$end] [set ${name}($end)] "$label, $t C"
     }
 }
+puts $out "\n// Dropout, gustr_core at code 16, 20 mA, VIN from 3.3 V down at 5 V/ms to where VOUT has fallen 50 mV"
+foreach {end t} {cold -40 room 27 hot 125} {
+    real_param $out DROPOUT_[string toupper $end] $dropout($end) "ohm, (VIN - VOUT)/IIN at $t C"
+}
 puts $out "\n// Brown-out, gustr_core at $temp C, 90 ohm load, VIN from $vdd V to 1 V and back at 5.75 V/ms"
-real_param $out DROPOUT_RESISTANCE $dropout "ohm, (VIN - VOUT)/IIN where VOUT has fallen 50 mV"
 real_param $out VIN_READY_FALL $vin_ready_fall "V, READY falls"
 real_param $out VIN_READY_RISE $vin_ready_rise "V, READY rises again"
 puts $out "\n// Start-up, gustr_core at $temp C and $vdd V, EN rising, 1.8 kohm load, code 16"

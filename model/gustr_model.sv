@@ -91,7 +91,7 @@ module gustr_model (
   function automatic real target(input real v, input real i, input real t,
                                  input logic [4:0] code);
     real limit;
-    limit = v - DROPOUT_RESISTANCE * i;
+    limit = v - over_temp(t, DROPOUT_COLD, DROPOUT_ROOM, DROPOUT_HOT) * i;
     if (limit < 0.0)
       limit = 0.0;
     return regulated(v, i, t, code) < limit ? regulated(v, i, t, code) : limit;

@@ -6,14 +6,14 @@ In regulation the loop holds the divider tap FBD at the reference's feedback vol
 
     VOUT = VFB(T) / K(code, T) + S(I, T) * (VIN - 3.3 V) - dV(I, T)
 
-and VOUT never exceeds VIN - R_drop * I. The parts are:
+and VOUT never exceeds VIN - R_drop(T) * I. The parts are:
 
 - VFB(T) = V0 + M * kT/q + c2 dT^2 + ... + c5 dT^5 + L * leak(T), with dT = T - 27 °C. V0 is the threshold difference extrapolated to 0 K, M the multiple of kT/q set by the size ratio of the enhancement and native devices, and the polynomial takes the curvature. The last term is junction leakage, leak(T) = exp(Eg/k * (1/398.15 K - 1/T)) with Eg = 1.12 eV, which is 1 at 125 °C and negligible below about 80 °C. It matters at ff, where FB drops by about 1 mV between 110 and 125 °C.
 - K(code, T) = K27(code) * (1 + tc1(code) dT + tc2(code) dT^2) + Lk(code) * leak(T), one set for each of the 32 codes. The 2p85 trim segments and the 0p69 legs drift differently, so tc1 runs from about -2.0 ppm/K at code 0 to +1.1 ppm/K at code 31, and leakage at the tap takes about 110 ppm off the ratio at 125 °C at tt.
 - S(I, T) is the line sensitivity, taken as linear in the load between its values at 1 and 20 mA.
 - dV(I, T) is the load term, with one slope from 0.1 to 1 mA and another from 1 to 20 mA. The pass device's transconductance, and with it the loop gain, falls at light load, so the output moves 6 to 9 mV/mA below 1 mA and 0.8 to 1.0 mV/mA above. A single resistance from 0.1 to 20 mA put the model 3.7 to 5.2 mV low at 3.0 V and both load ends at ss, -40 °C.
 
-S and both slopes of dV are measured at -40, 27 and 125 °C and interpolated by a quadratic in temperature, because the line sensitivity at 1 mA falls from 10 to 13 mV/V at -40 °C to 0.7 to 3.3 mV/V at 125 °C over the three corners.
+S, both slopes of dV and R_drop are measured at -40, 27 and 125 °C and interpolated by a quadratic in temperature. The line sensitivity at 1 mA falls from 10 to 13 mV/V at -40 °C to 0.7 to 3.3 mV/V at 125 °C over the three corners, and R_drop from 52 Ω at -40 °C to 25 Ω at 125 °C at tt. R_drop is taken where the output has fallen 50 mV as VIN ramps down at 20 mA, so it describes the onset of dropout and not the output deep in it.
 
 ## Ports
 
@@ -42,7 +42,8 @@ The parameters are read from an include file. The committed `gustr_model_tt.svh`
 | VFB_* | gustr_core at code 16, 3.3 V, 1 mA, DC sweep of FBD from -40 to 125 °C in 15 °C steps |
 | divider_* | gustr_divider alone, VOUT driven at 1.8 V, code through the kit buffers, READY high, HOLD low, DC sweep from -40 to 125 °C in 5 °C steps for each code |
 | LINE_*, ROUT_* | gustr_core at code 16 at -40, 27 and 125 °C: 3.0 and 3.6 V at 1 and 20 mA, 0.1, 1 and 20 mA at 3.3 V |
-| DROPOUT_RESISTANCE, VIN_READY_FALL, VIN_READY_RISE | gustr_core brown-out transient at the corner's temperature |
+| DROPOUT_* | gustr_core at code 16 and 20 mA at -40, 27 and 125 °C, VIN ramped down from 3.3 V at 5 V/ms until VOUT has fallen 50 mV below its level at 3.3 V |
+| VIN_READY_FALL, VIN_READY_RISE | gustr_core brown-out transient at the corner's temperature |
 | T_DEAD, RAMP_RATE, T_READY | gustr_core start-up transient from EN at the corner's supply and temperature, 1.8 kΩ load |
 
 The loop holds FB, and FBD sits above it by the hold switch's leakage through R_f (up to 25 µV at 125 °C at tt and 48 µV at ff), so VFB is fitted to FBD, the node that the divider ratio refers to.
