@@ -1,4 +1,4 @@
-// Generated at tt by benches/model.tcl (signoff sim signoff/gustr.toml model --corner tt), commit 55c1f28
+// Generated at tt by benches/model.tcl (signoff sim signoff/gustr.toml model --corner tt), commit 0aa5af9
 
 // Tap voltage held by the loop, gustr_core at code 16, 3.3 V, 1 mA, DC sweep -40 to 125 C in 15 C steps
 // Residual of the fit 1.59e-05 V
@@ -184,8 +184,12 @@ localparam real ROUT_HEAVY_COLD = 8.083690368421e-01;  // ohm from 1 to 20 mA, -
 localparam real ROUT_HEAVY_ROOM = 8.449679894737e-01;  // ohm from 1 to 20 mA, 27 C
 localparam real ROUT_HEAVY_HOT = 9.570017947368e-01;  // ohm from 1 to 20 mA, 125 C
 
+// Dropout, gustr_core at code 16, 20 mA, VIN from 3.3 V down at 5 V/ms to where VOUT has fallen 50 mV
+localparam real DROPOUT_COLD = 5.158098406648e+01;  // ohm, (VIN - VOUT)/IIN at -40 C
+localparam real DROPOUT_ROOM = 3.920477776886e+01;  // ohm, (VIN - VOUT)/IIN at 27 C
+localparam real DROPOUT_HOT = 2.520412957315e+01;  // ohm, (VIN - VOUT)/IIN at 125 C
+
 // Brown-out, gustr_core at 27 C, 90 ohm load, VIN from 3.3 V to 1 V and back at 5.75 V/ms
-localparam real DROPOUT_RESISTANCE = 4.195305537576e+01;  // ohm, (VIN - VOUT)/IIN where VOUT leaves the band
 localparam real VIN_READY_FALL = 1.985216000000e+00;  // V, READY falls
 localparam real VIN_READY_RISE = 2.538101000000e+00;  // V, READY rises again
 
