@@ -177,8 +177,8 @@ proc core_runs {folder options} {
         lappend trimmed [list $t [plausible "trimmed VOUT at $t C" $vout 1.0 2.5]]
     }
 
-    # The reference holds FB, and the tap FBD sits above it by the leakage of the
-    # hold switch through R_f (tens of microvolts at 125 C), so the fit takes FBD.
+    # The reference holds FB, and the tap FBD sits above it by the leakage at FB
+    # through R_f (tens of microvolts at 125 C), so the fit takes FBD.
     bench::set_code 16
     set feedback {}
     foreach row [sweep $folder feedback {-40 125 15} {v(xcore.fbd) v(xcore.fb) v(vout)}] {

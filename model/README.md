@@ -8,7 +8,7 @@ In regulation the loop holds the divider tap FBD at the reference's feedback vol
 
 and VOUT never exceeds VIN - R_drop(T) * I. The parts are:
 
-- VFB(T) = V0 + M * kT/q + c2 dT^2 + ... + c5 dT^5 + L * leak(T), with dT = T - 27 °C. V0 is the threshold difference extrapolated to 0 K, M the multiple of kT/q set by the size ratio of the enhancement and native devices, and the polynomial takes the curvature. The last term is junction leakage, leak(T) = exp(Eg/k * (1/398.15 K - 1/T)) with Eg = 1.12 eV, which is 1 at 125 °C and negligible below about 80 °C. It matters at ff, where FB drops by about 1 mV between 110 and 125 °C.
+- VFB(T) = V0 + M * kT/q + c2 dT^2 + ... + c5 dT^5 + L * leak(T), with dT = T - 27 °C. V0 is the threshold difference extrapolated to 0 K, M the multiple of kT/q set by the size ratio of the enhancement and native devices, and the polynomial takes the curvature. The last term is junction leakage, leak(T) = exp(Eg/k * (1/398.15 K - 1/T)) with Eg = 1.12 eV, which is 1 at 125 °C and below 0.02 under 80 °C. It matters at ff, where FB drops by about 1 mV between 110 and 125 °C.
 - K(code, T) = K27(code) * (1 + tc1(code) dT + tc2(code) dT^2) + Lk(code) * leak(T), one set for each of the 32 codes. The 2p85 trim segments and the 0p69 legs drift differently, so tc1 runs from about -2.0 ppm/K at code 0 to +1.1 ppm/K at code 31, and leakage at the tap takes about 110 ppm off the ratio at 125 °C at tt.
 - S(I, T) is the line sensitivity, taken as linear in the load between its values at 1 and 20 mA.
 - dV(I, T) is the load term, with one slope from 0.1 to 1 mA and another from 1 to 20 mA. The pass device's transconductance, and with it the loop gain, falls at light load, so the output moves 6 to 9 mV/mA below 1 mA and 0.8 to 1.0 mV/mA above. A single resistance from 0.1 to 20 mA put the model 3.7 to 5.2 mV low at 3.0 V and both load ends at ss, -40 °C.
@@ -31,7 +31,7 @@ S, both slopes of dV and R_drop are measured at -40, 27 and 125 °C and interpol
 
 The model powers up when EN is high and VIN is at or above VIN_READY_RISE. The output stays at 0 V for T_DEAD, then ramps at RAMP_RATE until it reaches the regulated value, and READY rises T_READY after power-up. EN low, or VIN below VIN_READY_FALL, drops READY and sets the output to 0 V at once, and the next power-up runs the ramp and the READY delay again.
 
-In the transistors READY is a comparator on VOUT (about 1.30 V rising and 1.17 V falling at tt), so its VIN thresholds depend on the load and on how fast VIN moves. The model's thresholds are the VIN at which READY fell and rose again in the bench's brown-out run (90 Ω load, VIN from the corner's supply to 1 V and back at 5.75 V/ms). In that run at tt the output collapsed to about 30 mV, and on the way up READY rose as soon as VOUT passed 1.27 V (VIN 2.55 V), without the soft start's delay, so the model's READY after a brown-out comes later than the transistors'. The model has no dynamics in regulation (load steps, ripple, the shape of the soft start), and an unknown trim code gives 0 V.
+In the transistors READY is a comparator on VOUT (about 1.30 V rising and 1.17 V falling at tt), so its VIN thresholds depend on the load and on how fast VIN moves. The model's thresholds are the VIN at which READY fell and rose again in the bench's brown-out run (90 Ω load, VIN from the corner's supply to 1 V and back at 5.75 V/ms). In that run at tt the output collapsed to about 30 mV, and on the way up READY rose as soon as VOUT passed 1.27 V (VIN 2.55 V), without the soft start's delay, so the model's READY after a brown-out comes later than the transistors'. The model has no dynamics in regulation (load steps, ripple), its soft start is a straight ramp, and an unknown trim code gives 0 V.
 
 ## Parameters
 
@@ -46,7 +46,7 @@ The parameters are read from an include file. The committed `gustr_model_tt.svh`
 | VIN_READY_FALL, VIN_READY_RISE | gustr_core brown-out transient at the corner's temperature |
 | T_DEAD, RAMP_RATE, T_READY | gustr_core start-up transient from EN at the corner's supply and temperature, 1.8 kΩ load |
 
-The loop holds FB, and FBD sits above it by the hold switch's leakage through R_f (up to 25 µV at 125 °C at tt and 48 µV at ff), so VFB is fitted to FBD, the node that the divider ratio refers to.
+The loop holds FB, and FBD sits above it by the leakage at FB through R_f (up to 25 µV at 125 °C at tt and 48 µV at ff), so VFB is fitted to FBD, the node that the divider ratio refers to.
 
 ## Using it
 
@@ -67,7 +67,7 @@ The core's operating points are found by source stepping alone (`option gminstep
 
 ## Results
 
-From `signoff sim signoff/gustr.toml model --corner C` on commit 896212c, one run per corner on one core.
+From `signoff sim signoff/gustr.toml model --corner C` on commit 4dade63 (tt through `make model SAVE=1` on commit 0aa5af9, with the same bench and model), one run per corner on one core while a second run shared the machine.
 
 | Figure | tt, 27 °C, 3.3 V | ss, -40 °C, 3.0 V | ff, 125 °C, 3.6 V |
 |---|---|---|---|
@@ -77,6 +77,7 @@ From `signoff sim signoff/gustr.toml model --corner C` on commit 896212c, one ru
 | fit residual of VFB | 16 µV | 11 µV | 32 µV |
 | fit residual of K, relative | 2.2e-6 | 2.5e-6 | 1.8e-5 |
 | divider drift at the chosen code, -40 to 125 °C | -2.2 ppm/K | -3.9 ppm/K | -0.8 ppm/K |
+| R_drop at -40 / 27 / 125 °C | 52 / 39 / 25 Ω | 58 / 44 / 29 Ω | 46 / 34 / 22 Ω |
 | T_READY | 149 µs | 170 µs | 138 µs |
 | VIN_READY_FALL / VIN_READY_RISE | 1.99 / 2.54 V | 2.37 / 2.82 V | 1.50 / 2.15 V |
-| run time | 88 s | 91 s | 93 s |
+| run time | 142 s | 123 s | 119 s |
