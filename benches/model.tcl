@@ -217,21 +217,27 @@ try {
 note "core runs done at [expr {([clock milliseconds] - $began) / 1000.0}] s"
 lassign [fit feedback_basis $feedback] feedback_fit feedback_worst
 
-# Start-up from EN at the corner's supply and temperature, reset code on the pins
-set folder [file join $dir start]
-file mkdir $folder
-bench::write_deck [file join $folder start.sp] "GUSTR core start-up from EN" "
-vsup sup 0 $vdd
+# Core in transient with the output capacitor and its parasitics, code 16 on the pins
+proc core_deck {path title supply enable load} {
+    bench::write_deck $path $title "
+vsup sup 0 $supply
 rsup sup vin 0.1
-ven en_src 0 pwl(0 0 1u 0 1.1u $vdd)
+ven en_src 0 $enable
 ren en_src en 1k
-rload vout 0 1.8k
+$load
 cout vout cesr 1u
 resr cesr cesl 10m
 lesl cesl 0 1n
 xcore vin 0 vout en ready t0 t1 t2 t3 t4 gustr_core
 xcode vout 0 t0 t1 t2 t3 t4 code_drive code=16
 "
+}
+
+# Start-up from EN at the corner's supply and temperature, reset code on the pins
+set folder [file join $dir start]
+file mkdir $folder
+core_deck [file join $folder start.sp] "GUSTR core start-up from EN" \
+    $vdd "pwl(0 0 1u 0 1.1u $vdd)" "rload vout 0 1.8k"
 bench::start [file join $folder start.sp]
 bench::command "option temp=$temp
 save v(vout) v(ready)
@@ -255,18 +261,8 @@ note "start-up: READY $t_ready s after EN with VOUT at $ramp_to V, ramp $ramp_ra
 # Brown-out: VIN falls slowly to 1 V and comes back, 20 mA of load at 1.8 V
 set folder [file join $dir brownout]
 file mkdir $folder
-bench::write_deck [file join $folder brownout.sp] "GUSTR core brown-out" "
-vsup sup 0 pwl(0 $vdd 10u $vdd 410u 1.0 430u 1.0 830u $vdd 900u $vdd)
-rsup sup vin 0.1
-ven en_src 0 $vdd
-ren en_src en 1k
-rload vout 0 90
-cout vout cesr 1u
-resr cesr cesl 10m
-lesl cesl 0 1n
-xcore vin 0 vout en ready t0 t1 t2 t3 t4 gustr_core
-xcode vout 0 t0 t1 t2 t3 t4 code_drive code=16
-"
+core_deck [file join $folder brownout.sp] "GUSTR core brown-out" \
+    "pwl(0 $vdd 10u $vdd 410u 1.0 430u 1.0 830u $vdd 900u $vdd)" $vdd "rload vout 0 90"
 bench::start [file join $folder brownout.sp]
 bench::command "option temp=$temp
 save v(vout) v(vin) v(ready)
@@ -288,18 +284,8 @@ note "brown-out: READY fell at VIN $vin_ready_fall V and rose at $vin_ready_rise
 foreach {name t} {cold -40 room 27 hot 125} {
     set folder [file join $dir dropout_$name]
     file mkdir $folder
-    bench::write_deck [file join $folder dropout.sp] "GUSTR core dropout at $t C" "
-vsup sup 0 pwl(0 3.3 5u 3.3 305u 1.8)
-rsup sup vin 0.1
-ven en_src 0 3.3
-ren en_src en 1k
-iload vout 0 20m
-cout vout cesr 1u
-resr cesr cesl 10m
-lesl cesl 0 1n
-xcore vin 0 vout en ready t0 t1 t2 t3 t4 gustr_core
-xcode vout 0 t0 t1 t2 t3 t4 code_drive code=16
-"
+    core_deck [file join $folder dropout.sp] "GUSTR core dropout at $t C" \
+        "pwl(0 3.3 5u 3.3 305u 1.8)" 3.3 "iload vout 0 20m"
     bench::start [file join $folder dropout.sp]
     set level [expr {$heavy($name) - 0.05}]
     bench::command "option temp=$t

@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before any design work, by hand from the kit's model
 cards, and a second set of cases was found later by reading the plan and the
 specification. This table keeps each finding with the run that covers it now.
-Unless a row says otherwise, the figures come from the schematic at tt, 27 °C,
-3.3 V, each from ``signoff sim signoff/gustr.toml BENCH --corner tt`` on the
-commit that added this table, and the corner figures from ``make test`` on the
-same commit.
+Unless a row says otherwise, the figures in its last column come from the
+recorded run in ``doc/runs/gustr`` (``signoff run signoff/gustr.toml`` on
+commit @RUN@, gustr_ref_amp as its extracted layout and every other cell as
+its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -27,34 +27,33 @@ same commit.
        gustr_bias (a VGS over res_high_po loop), not from the native current.
        A block run of gustr_bias alone, kept outside the repository, gave a
        unit current of 1.000, 0.987 and 0.986 µA at tt, ss and ff.
-     - stability prints i_follower = 19.5 µA and i_branch = 5.1 µA at 20 mA.
-       phase_margin at ss, 20 mA is still missed (about -5°), see R2.
+     - stability prints i_follower = 19.5 µA at tt and 19.7 µA at ss
+       (20 mA). phase_margin is met at every corner (63.1°, 53.0° and 65.6°
+       at 0.1 mA, 91.0°, 98.1° and 88.9° at 20 mA).
    * - R2
      - The N2 pole follows the native current, which is 50 to 90 times lower
        at ss, -40 °C, and falls under the 20 mA unity gain.
      - high
-     - Both branches carry a g5v0d10v5 cascode. The gain at N2 is not yet
-       budgeted per corner, so this stays open.
-     - stability prints gain_n2_db = 51.1 dB and pm_deg = 80.9° at 20 mA
-       (93.2° at 0.1 mA). At ss it prints 34.1° at 0.1 mA and -5.0° at 20 mA
-       (an oscillation), and
-       gustr:spec:phase_margin is on the pending list.
+     - Both branches carry a g5v0d10v5 cascode, and the loop was rebuilt in
+       two paths (F1), so that N2 sets only the slow path's pole.
+     - stability prints pole_n2_hz = 14.4 MHz at tt and 168 kHz at ss
+       (20 mA), and phase_margin is met at every corner.
    * - R3
      - N2 follows VIN only when both branches have the same output
        conductance, otherwise rejection at 10 kHz falls to 23 to 33 dB.
      - high
      - The enhancement and native branches have equal cascodes (40 µm,
        L = 1 µm) under one gate bias.
-     - psrr prints psrr_db = 46.1 dB. trim prints vout at 3.0 and 3.6 V,
-       1.785 to 1.805 V over all twelve points. At ss, psrr is 16.8 dB with
-       the loop unstable (pending).
+     - psrr prints psrr_db = 36.5 dB at tt and 44.2 dB at ff. At ss it prints
+       16.7 dB with eps = 0.75 (J1, H1), and psrr_10k at ss is on the
+       pending list.
    * - R4
      - The load error is one-sided and reaches 37 to 59 mV at ff, 125 °C.
      - medium
      - The load share of the error budget is ±35 mV.
-     - trim prints vout over temperature, input and load; vout_accuracy is met
-       at tt, ss and ff in ``make test`` (all 36 points inside 1.728 to
-       1.872 V).
+     - vout_accuracy is met over every point of -40 to 125 °C, 3.0 to
+       3.6 V and 0.1 to 20 mA: 1.749 to 1.822 V at tt, 1.732 to 1.826 V at
+       ss and 1.761 to 1.809 V at ff.
    * - R5
      - Trim switches in the divider current make the carry at code 16 two LSB,
        and a 14 mV LSB puts code 31 near 2.0 V.
@@ -65,29 +64,28 @@ same commit.
        samples at tt) plus the corner shifts, so the range (1.725 to 1.884 V)
        covers it with margin. The MSB segment later moved to the bottom of
        Rtop (see J6), so its switch sits at FBD with about 1.3 V of VGS.
-     - trim prints step_max = 5.9 mV and vout_code31 = 1.884 V (1.941 V at
-       worst over the 30 samples). vout_trimmed is 1.798 to 1.803 V on every
-       sample.
+     - trim prints step_max = 6.0 mV and vout_code31 = 1.891 V at nominal
+       tt (at most 1.924 V over the 30 samples), and vout_trimmed is 1.797
+       to 1.803 V on every sample.
    * - R6
      - Nothing limits inrush, so the pass draws 110 to 180 mA at enable and
        the output peaks near 2 V.
      - medium
      - A pass replica in gustr_startup limits the pass current to about
        35 mA, always active, so every rise of EN starts limited.
-     - startup prints vout_peak = 1.802 V and i_peak = 39.8 mA at 125 °C, but
-       1.869 V and 60.4 mA at -40 °C (a VIN-ramp transient, over the 50 mA
-       budget, still open). reenable prints i_peak = 33.0 mA.
+     - startup_inrush is 16.4 to 49.8 mA over the twelve points of the
+       three corners and startup_peak at most 1.855 V. reenable prints
+       i_peak = 23.3, 20.5 and 18.9 mA.
    * - R7
      - A settling time measured against the run's own final value passes a
        regulator that never starts.
      - medium
      - The startup bench prints t_settle only when the final output lies
        within 1.728 to 1.872 V.
-     - startup prints t_settle = 101.7 µs (-40 °C) and 70.2 µs (125 °C). On a
-       copy patched with ``tests/faults/startup_pd_polarity.patch`` the final
-       output is 6 µV and no t_settle is printed, so the row fails. The
-       planted fault is listed in signoff/gustr.toml and waits on the pending
-       list until the startup row passes at every corner.
+     - startup prints t_settle from 132 to 292 µs over the corners and both
+       temperature ends. The planted fault ``startup_pd_polarity``
+       (``tests/faults/startup_pd_polarity.patch``) is a [[fault]] in
+       signoff/gustr.toml, and the run fails the startup row with it.
    * - R8
      - A trim load during reset is dropped unseen, and a brown-out returns the
        code to 16 while the domain's logic never reloads.
@@ -95,21 +93,24 @@ same commit.
      - READY is a VOUT-domain output, the register loads only while READY is
        high, and TRIM_D is loaded after every rise of READY.
      - sim offers code 3 while READY is low and prints code_dropped = 16,
-       then code_after_brownout = 16 and code_final equal to the chosen code;
-       trim_sequence (code_error = 0) is met at tt, ss and ff.
+       code_after_brownout = 16 and code_final = 15 at tt, and trim_sequence
+       is met at tt, ss and ff. The logic bench runs the register around the
+       model in Icarus through the same sequence (31 checks, failures = 0),
+       and the planted reset-code fault ``trim_reg_reset_code`` fails it.
    * - R9
      - With the follower's well on VIN, body effect costs 0.33 to 0.4 V of
        GATE headroom at 3.0 V, ss, -40 °C.
      - low
      - The follower's n-well is tied to GATE.
-     - stability prints gate_v = 1.981 V at 20 mA. trim prints vout at 3.0 V
-       and 20 mA at ss within the row.
+     - stability prints gate_v = 1.981 V at tt and 1.537 V at ss (20 mA),
+       and vout_accuracy at ss, 3.0 V, 20 mA is met (1.732 V).
    * - R10
      - FB is a threshold difference plus a kT/q term, not a sum of opposite
        drifts.
      - low
      - The description was corrected; the size ratio sets the drift.
-     - trim prints tc_ppm = 38.4 ppm/°C after trim.
+     - trim prints tc_ppm = 154 ppm/°C at tt, a stretch row that is missed
+       (J5).
    * - S1
      - READY can rise at VOUT = 1.0 V, and a controller that loads at once
        clocks the register near the bottom of its supply.
@@ -117,23 +118,25 @@ same commit.
      - TRIM_LD must rise no earlier than 20 µs after READY (VOUT has then
        settled at tt).
      - sim finds READY's rise in a first run and loads at that time plus
-       20 µs (t_ready = 76.9 µs, t_first_load = 97 µs, code_loaded correct).
-       A load at the latest edge is not yet run (pending trim_load_latest).
+       20 µs (t_ready = 169.2 µs, t_first_load = 190 µs, code_loaded = 15 at
+       tt). The startup bench loads the corner's code at the latest edge,
+       200 µs after READY, and the startup row is met at every corner.
    * - S2
      - Re-enabling with VOUT at 1.5 V skipped soft start and drew over
        100 mA at ff, 3.6 V.
      - medium
      - The inrush limit is always active, whatever VOUT is.
      - reenable (own rows reenable_peak and reenable_inrush) prints
-       vout_peak = 1.805 V and i_peak = 33.0 mA at tt; ff is met, ss peaks at
-       1.949 V on the ss loop oscillation (pending).
+       vout_peak = 1.815, 1.809 and 1.796 V and i_peak = 23.3, 20.5 and
+       18.9 mA at tt, ss and ff.
    * - S3
      - The load-step figure measured from the final value hides the
        load-regulation shift.
      - medium
      - dv is the largest difference between VOUT and its level settled just
        before each edge, over both edges.
-     - load_step prints dv_rise = 7.3 mV and dv_fall = 5.2 mV, dv = 7.3 mV.
+     - load_step prints dv = 53.5, 64.1 and 60.6 mV at tt, ss and ff
+       (dv_rise = 53.5 mV and dv_fall = 39.5 mV at tt).
 
 Review of the first cut and of the loop
 ---------------------------------------
@@ -374,3 +377,42 @@ commit that last changed these rows unless it says otherwise.
      - low
      - The trim procedure in the README measures the codes in rising order.
      - No bench runs a falling code sweep.
+
+Planted faults
+--------------
+
+Each fault is a slip that a designer could make, kept as a patch in
+``tests/faults/`` and listed as a [[fault]] in a configuration. signoff
+applies it to a copy of the project, rebuilds what it touches and reruns the
+row it names at every corner, and the fault counts only if that row then
+fails. The last column comes from the recorded runs in ``doc/runs/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 18 24
+
+   * - Fault
+     - Slip
+     - Row that must fail
+     - Result
+   * - startup_pd_polarity
+     - The power-down driver of gustr_startup takes the Schmitt output
+       instead of its inverse, so the regulator never starts (R7).
+     - startup
+     - @FAULT_startup_pd_polarity@
+   * - divider_segment_length
+     - One unit of the divider's fixed lower leg is drawn with L = 3.742 µm
+       instead of 37.42 µm, so the output sits about 11% high at code 16 and
+       no code brings it back into the band. The model takes its divider
+       ratios from the faulty divider, so its own output moves.
+     - model_vout
+     - @FAULT_divider_segment_length@
+   * - trim_reg_reset_code
+     - The trim register's reset code is written as 00000 instead of 10000.
+     - logic_bench
+     - @FAULT_trim_reg_reset_code@
+   * - mirror_drain_via
+     - In the drawn core, one drain finger of the N2R mirror device is left
+       without its via (``signoff/core.toml``).
+     - lvs
+     - @FAULT_mirror_drain_via@

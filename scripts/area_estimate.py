@@ -72,9 +72,7 @@ def device_class(model):
 
 # Device area of one leaf cell, by class: MOS W x L (W is every finger together in the
 # kit's xschem symbols), res_high_po W x L with W from the model name, MIM W x L
-def cell_devices(path, cell):
-    totals = {}
-    wire_loads = 0
+def subckt_lines(path, cell):
     inside = False
     for line in read_lines(path):
         fields = line.split()
@@ -86,8 +84,14 @@ def cell_devices(path, cell):
         if fields[0].lower().startswith(".ends"):
             inside = False
             continue
-        if not inside or fields[0].startswith("*"):
-            continue
+        if inside and not fields[0].startswith("*"):
+            yield line, fields
+
+
+def cell_devices(path, cell):
+    totals = {}
+    wire_loads = 0
+    for line, fields in subckt_lines(path, cell):
         letter = fields[0][0].upper()
         if letter == "C":
             wire_loads += 1
@@ -138,18 +142,8 @@ def register_cells(path, liberty):
         if area:
             areas[name] = float(area.group(1))
     counts = {}
-    inside = False
-    for line in read_lines(path):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = fields[1] == "gustr_trim_reg"
-            continue
-        if fields[0].lower().startswith(".ends"):
-            inside = False
-            continue
-        if inside and fields[0].upper().startswith("X"):
+    for line, fields in subckt_lines(path, "gustr_trim_reg"):
+        if fields[0].upper().startswith("X"):
             counts[fields[-1]] = counts.get(fields[-1], 0) + 1
     if not counts:
         fail(f"{path}: no cells found in gustr_trim_reg")

@@ -140,10 +140,20 @@ proc bench::set_code {code} {
 }
 
 proc bench::output {args} {
-    set lines [list "option temp=[dict get $args temp]" \
+    bench::command [join [list "option temp=[dict get $args temp]" \
         "alter vsup dc = [dict get $args vin]" \
-        "alter iload dc = [dict get $args load]" op "print v(vout)"]
-    return [bench::value [bench::command [join $lines \n]] v(vout)]
+        "alter iload dc = [dict get $args load]"] \n]
+    return [bench::operating_point v(vout)]
+}
+
+# Source stepping alone finds the core's operating point about five times faster
+# than ngspice's default, which tries gmin stepping first (gminsteps=1). The
+# default is the fallback for a point where source stepping fails.
+proc bench::operating_point {probe} {
+    if {[catch {bench::command "option gminsteps=0\nop\nprint $probe"} text]} {
+        set text [bench::command "option gminsteps=1\nop\nprint $probe"]
+    }
+    return [bench::value $text $probe]
 }
 
 # Output at every code at 27 C, 3.3 V and 1 mA
