@@ -6,7 +6,7 @@ cards, and a second set of cases was found later by reading the plan and the
 specification. This table keeps each finding with the run that covers it now.
 Unless a row says otherwise, the figures in its last column come from the
 recorded run in ``doc/runs/gustr`` (``signoff run signoff/gustr.toml`` on
-commit @RUN@, gustr_ref_amp as its extracted layout and every other cell as
+commit f9ef573, gustr_ref_amp as its extracted layout and every other cell as
 its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
 
 .. list-table::
@@ -351,7 +351,8 @@ commit that last changed these rows unless it says otherwise.
      - The accuracy margin is 9 mV at ss, -40 °C, 3.0 V, 20 mA.
      - medium
      - None. The row is met.
-     - vout_accuracy prints 1.7312 V at worst (ss).
+     - vout_accuracy prints 1.7317 V at worst (ss) in the recorded run on
+       f9ef573.
    * - J5
      - The trimmed temperature coefficient at typical is 114 to 151 ppm/°C
        against the 100 ppm/°C stretch row, because FB is bowed.
@@ -399,20 +400,24 @@ fails. The last column comes from the recorded runs in ``doc/runs/``.
      - The power-down driver of gustr_startup takes the Schmitt output
        instead of its inverse, so the regulator never starts (R7).
      - startup
-     - @FAULT_startup_pd_polarity@
+     - caught (gustr run on f9ef573): none of the six
+       startup runs printed t_settle
    * - divider_segment_length
      - One unit of the divider's fixed lower leg is drawn with L = 3.742 µm
        instead of 37.42 µm, so the output sits about 11% high at code 16 and
        no code brings it back into the band. The model takes its divider
        ratios from the faulty divider, so its own output moves.
      - model_vout
-     - @FAULT_divider_segment_length@
+     - caught (gustr run on f9ef573): model_vout
+       read 1.850 to 1.968 V, 30 of its 36 points outside the band
    * - trim_reg_reset_code
      - The trim register's reset code is written as 00000 instead of 10000.
      - logic_bench
-     - @FAULT_trim_reg_reset_code@
+     - caught (gustr run on f9ef573): the logic
+       bench printed failures = 12
    * - mirror_drain_via
      - In the drawn core, one drain finger of the N2R mirror device is left
        without its via (``signoff/core.toml``).
      - lvs
-     - @FAULT_mirror_drain_via@
+     - caught (core run on f9ef573): LVS found 7
+       devices of pfet_g5v0d10v5 in the layout against 6

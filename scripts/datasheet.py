@@ -180,6 +180,8 @@ def scale(unit, magnitudes):
     if unit == "V":
         return (1e3, " mV", 1) if largest < 0.5 else (1, " V", 4)
     if unit == "A":
+        if largest < 1e-6:
+            return (1e9, " nA", 1)
         return (1e6, " µA", 1) if largest < 1e-3 else (1e3, " mA", 1)
     if unit == "s":
         return (1e6, " µs", 0) if largest < 1e-3 else (1e3, " ms", 1)
