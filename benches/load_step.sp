@@ -18,8 +18,9 @@ xpins vout 0 d4 d3 d2 d1 d0 ld pins_idle
 
 .control
 set num_threads=1
-* gear, as in every transient that holds the trim register
+* gear and trtol=1, as in every transient that holds the trim register
 option method=gear
+option trtol=1
 save v(vout)
 tran 20n 300u 0 20n
 

@@ -22,6 +22,7 @@ set num_threads=1
 * At the default reltol the kit set flip-flop of bit 4 lost its bit as READY rose at ss
 option reltol=1e-4
 option method=gear
+option trtol=1
 save v(vout) i(vsup)
 tran 20n 500u 0 50n
 let iin = -i(vsup)

@@ -45,10 +45,12 @@ bench::write_deck $deck "GUSTR whole regulator in transient" \
     [circuit $vdd [bench::trim_pins $code [list $first_load 560e-6 700e-6 950e-6] [list $probe 550e-6 570e-6]]]
 bench::start $deck
 # The kit flip-flops lost a load at the default reltol, so it is tightened here. Gear
-# integration as in the startup bench, where two of them flipped under trapezoidal.
+# with trtol=1 as in the startup bench: two of them flipped under trapezoidal, and two
+# flipped here at ff under gear alone, each time with nothing driving them.
 bench::command "option temp=$temp
 option reltol=1e-4
 option method=gear
+option trtol=1
 save v(vout) i(vsup) v(ready) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
 tran 50n 1100u 0 100n"
 

@@ -55,10 +55,12 @@ bench::write_deck $deck "GUSTR start-up on a 10 us input ramp at 1 mA" \
 bench::start $deck
 # At the default reltol the kit set flip-flop lost its bit after the load at tt, 125 C, 3.6 V.
 # With trapezoidal integration two reset flip-flops flipped together 40 us after a load at
-# ff, 125 C, 3.6 V, with nothing driving them, so the register runs under gear.
+# ff, 125 C, 3.6 V, with nothing driving them, and in the sim bench under gear alone, so
+# the register runs under gear with trtol=1.
 bench::command "option temp=$temp
 option reltol=1e-4
 option method=gear
+option trtol=1
 save v(vout) i(vsup) v(ready) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
 tran 50n 700u 0 100n"
 

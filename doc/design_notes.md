@@ -30,6 +30,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Two flip-flops flipped together under trapezoidal integration.** In the CI run of commit 65cf874 the startup bench at ff, 125 °C, 3.6 V read code 16 at 700 µs instead of the loaded 19. Saving the register's nets in the same deck showed the load taken at 342.45 µs and T0 and T1 falling together at 384.3 µs, with READY high, TRIM_LD low and VOUT steady at 1.80 V, and a 16 µV blip on TRIM_LD at that instant. The full run of the same circuit in the working tree had passed that point, with an extracted core whose parasitic elements were listed in another order. The same deck kept both bits with `option method=gear` and with `option trtol=1`. Every transient bench that holds the trim register now runs under gear.
 
+**Two flip-flops flipped again under gear.** In the CI run of commit eaa2712 the sim bench at ff read code 16 at 500 µs instead of the loaded 19 (trim_sequence failed). Its deck, rerun as it was, showed T0 and T1 falling together at 416.5 µs, 15 µs after the 20 mA load step, with READY and VOUT steady at 1.761 to 1.767 V and TRIM_LD at 1 µV. The full run of the same commit in the working tree had kept the code, again with the extracted core's elements in another order. The same deck kept both bits with `option trtol=1`, with a 50 ns step limit, with reltol at 1e-5 and under trapezoidal integration. Every transient bench that holds the register now runs under gear with trtol=1, which made the sim run at ff about 20% longer.
+
 **The 0.1 mA level read before it settled.** The sim bench first read the output at 0.1 mA right after the trim load, while the 1 µF capacitor was still discharging from the untrimmed level through 0.1 mA (1.831 V against 1.800 V). The sequence now settles at 1 mA first and steps down to 0.1 mA afterwards.
 
 **Nested includes.** ngspice resolves an `.include` inside an included file against the deck's folder, not the including file's, so `spice/gustr.spice` could not find the trim register when included from a deck elsewhere. The command benches write project files into their decks in place, and the plain decks name files from the project root, as signoff resolves them.
