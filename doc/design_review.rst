@@ -6,7 +6,7 @@ cards, and a second set of cases was found later by reading the plan and the
 specification. This table keeps each finding with the run that covers it now.
 Unless a row says otherwise, the figures in its last column come from the
 recorded run in ``doc/runs/gustr`` (``signoff run signoff/gustr.toml`` on
-commit f9ef573, gustr_ref_amp as its extracted layout and every other cell as
+commit 9fbe8f3, gustr_ref_amp as its extracted layout and every other cell as
 its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
 
 .. list-table::
@@ -73,7 +73,7 @@ its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
      - medium
      - A pass replica in gustr_startup limits the pass current to about
        35 mA, always active, so every rise of EN starts limited.
-     - startup_inrush is 16.4 to 49.8 mA over the twelve points of the
+     - startup_inrush is 16.4 to 49.9 mA over the twelve points of the
        three corners and startup_peak at most 1.855 V. reenable prints
        i_peak = 23.3, 20.5 and 18.9 mA.
    * - R7
@@ -118,7 +118,7 @@ its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
      - TRIM_LD must rise no earlier than 20 µs after READY (VOUT has then
        settled at tt).
      - sim finds READY's rise in a first run and loads at that time plus
-       20 µs (t_ready = 169.2 µs, t_first_load = 190 µs, code_loaded = 15 at
+       20 µs (t_ready = 169.3 µs, t_first_load = 190 µs, code_loaded = 15 at
        tt). The startup bench loads the corner's code at the latest edge,
        200 µs after READY, and the startup row is met at every corner.
    * - S2
@@ -352,7 +352,7 @@ commit that last changed these rows unless it says otherwise.
      - medium
      - None. The row is met.
      - vout_accuracy prints 1.7317 V at worst (ss) in the recorded run on
-       f9ef573.
+       9fbe8f3.
    * - J5
      - The trimmed temperature coefficient at typical is 114 to 151 ppm/°C
        against the 100 ppm/°C stretch row, because FB is bowed.
@@ -367,7 +367,7 @@ commit that last changed these rows unless it says otherwise.
        ramps, a PMOS on SS holds N3 up as PD falls, the divider's MSB
        segment sits in Rtop, and SS is held low through the ramp's dead time
        (design notes).
-     - startup_inrush prints 16.4 to 49.8 mA over the twelve points, after
+     - startup_inrush prints 16.4 to 49.9 mA over the twelve points, after
        segment 4 of the divider moved to Rtop so that the register's wake-up
        no longer steps the target, and the dead-time hold (design notes).
        reenable_inrush prints 23.3, 20.5 and 18.9 mA at tt, ss and ff.
@@ -400,7 +400,7 @@ fails. The last column comes from the recorded runs in ``doc/runs/``.
      - The power-down driver of gustr_startup takes the Schmitt output
        instead of its inverse, so the regulator never starts (R7).
      - startup
-     - caught (gustr run on f9ef573): none of the six
+     - caught (gustr run on 9fbe8f3): none of the six
        startup runs printed t_settle
    * - divider_segment_length
      - One unit of the divider's fixed lower leg is drawn with L = 3.742 µm
@@ -408,16 +408,16 @@ fails. The last column comes from the recorded runs in ``doc/runs/``.
        no code brings it back into the band. The model takes its divider
        ratios from the faulty divider, so its own output moves.
      - model_vout
-     - caught (gustr run on f9ef573): model_vout
+     - caught (gustr run on 9fbe8f3): model_vout
        read 1.850 to 1.968 V, 30 of its 36 points outside the band
    * - trim_reg_reset_code
      - The trim register's reset code is written as 00000 instead of 10000.
      - logic_bench
-     - caught (gustr run on f9ef573): the logic
+     - caught (gustr run on 9fbe8f3): the logic
        bench printed failures = 12
    * - mirror_drain_via
      - In the drawn core, one drain finger of the N2R mirror device is left
        without its via (``signoff/core.toml``).
      - lvs
-     - caught (core run on f9ef573): LVS found 7
+     - caught (core run on 9fbe8f3): LVS found 7
        devices of pfet_g5v0d10v5 in the layout against 6

@@ -43,7 +43,7 @@ The integrator loads TRIM_D after every rise of READY, because a brown-out or a 
 
 ## Results
 
-Each figure is from `signoff run signoff/gustr.toml` on commit f9ef573 (recorded in `doc/runs/gustr`, the source of `doc/datasheet.md`), at each corner's own temperature and supply. gustr_ref_amp runs as its extracted layout (Magic, with capacitance) and every other cell as its schematic, so every row below comes partly from the extracted core. Where a row sets its own points (both loads, both temperature ends, both supplies), the worst of them is given.
+Each figure is from `signoff run signoff/gustr.toml` on commit 9fbe8f3 (recorded in `doc/runs/gustr`, the source of `doc/datasheet.md`), at each corner's own temperature and supply. gustr_ref_amp runs as its extracted layout (Magic, with capacitance) and every other cell as its schematic, so every row below comes partly from the extracted core. Where a row sets its own points (both loads, both temperature ends, both supplies), the worst of them is given.
 
 | Row | Limit | tt, 27 °C, 3.3 V | ss, -40 °C, 3.0 V | ff, 125 °C, 3.6 V |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Each figure is from `signoff run signoff/gustr.toml` on commit f9ef573 (recorded
 | function, settled output over the sim sequence | 1.728 to 1.872 V | 1.786 to 1.809 V | 1.732 to 1.758 V | 1.784 to 1.810 V |
 | trim_sequence, code errors | 0 | 0 | 0 | 0 |
 | startup_peak (project row) | 1.872 V | 1.832 V | 1.855 V | 1.803 V |
-| startup_inrush (project row) | 50 mA | 46.1 mA | 31.1 mA | 49.8 mA |
+| startup_inrush (project row) | 50 mA | 46.1 mA | 31.1 mA | 49.9 mA |
 | reenable_peak / reenable_inrush (project rows) | 1.872 V / 50 mA | 1.815 V / 23.3 mA | 1.809 V / 20.5 mA | 1.796 V / 18.9 mA |
 | reenable_final (project row) | 1.728 to 1.872 V | 1.813 V | 1.786 V | 1.793 V |
 | line_step_peak / line_step_low, 0.1 and 20 mA (project rows) | 1.872 V / 1.728 V | 1.815 V / 1.773 V | 1.846 V / missed (1.706 V) | 1.794 V / 1.754 V |
@@ -67,11 +67,11 @@ Each figure is from `signoff run signoff/gustr.toml` on commit f9ef573 (recorded
 | logic_bench / logic_reset, failed checks / unknown outputs (RTL, Icarus) | 0 / 0 | 0 / 0 | | |
 | logic_setup_slack / logic_hold_slack, routed register, slow and fast Liberty, 5% derate | 0 ns | 48.321 / 0.114 ns | | |
 | logic_route, routing violations | 0 | 0 | | |
-| iq_corners / iq_off_corners, at the corner's own VIN (stretch, no limit) | | 51.5 µA / 4.6 nA | 19.6 µA / 3.7 nA | 170.3 µA / 38.5 nA |
+| iq_corners / iq_off_corners, at the corner's own VIN (stretch, no limit) | | 51.5 µA / 4.6 nA | 19.5 µA / 3.7 nA | 170.3 µA / 38.5 nA |
 
 The trim searches chose codes 9 to 22 over the 30 tt samples (untrimmed mean 1.8007 V, sigma 16.1 mV) and codes 15, 11 and 19 at nominal tt, ss and ff, and code 31 gave at most 1.924 V. The model chose the transistors' code at every corner. The four planted faults (startup_pd_polarity, divider_segment_length, trim_reg_reset_code and, in `signoff/core.toml`, mirror_drain_via) were each caught by their rows, as `doc/design_review.rst` lists. The stretch rows are printed and gate nothing: tc is 154 ppm/°C at tt against 100 ppm/°C, and dropout_2v7 reaches 1.697 V at ss against 1.728 V.
 
-The loop budget for each corner is in `doc/design_notes.md`, the runs at the crossings of the specification's ranges in `doc/crossings.md`, and every row that is missed or not built stands in `signoff/pending` with its reason. The drawn core (gustr_ref_amp) is 5893 µm² (`signoff run signoff/core.toml`, figure gustr_ref_amp.area_um2), DRC clean in Magic and the kit's KLayout deck, and LVS clean. A picture is in `doc/ref_amp_layout.png`. CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 15.5 minutes on commit 2b4098d and 14.1 minutes on commit 1530b9a (21.8 minutes on commit b973f5f, while a full sign-off run shared the machine). The run on commit 65cf874 failed, because two trim register flip-flops flipped in the startup bench under trapezoidal integration (design notes). With gear integration, commit 8f1b028 passed in 20.8 minutes.
+The loop budget for each corner is in `doc/design_notes.md`, the runs at the crossings of the specification's ranges in `doc/crossings.md`, and every row that is missed or not built stands in `signoff/pending` with its reason. The drawn core (gustr_ref_amp) is 5893 µm² (`signoff run signoff/core.toml`, figure gustr_ref_amp.area_um2), DRC clean in Magic and the kit's KLayout deck, and LVS clean. A picture is in `doc/ref_amp_layout.png`. CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 16.0 minutes on commit 9fbe8f3, whose run is the one recorded here. The run on commit eaa2712 failed, because two trim register flip-flops flipped in the sim bench at ff under gear integration (design notes), and every transient that holds the register now also runs with trtol=1.
 
 ## Using it
 
