@@ -4,11 +4,7 @@ package require json
 
 source [file join [file dirname [info script]] lib bench.tcl]
 
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set dir $env(SIGNOFF_DIR)
-} else {
-    set dir [file join $bench::root build flow_bench]
-}
+set dir [bench::folder flow_bench]
 set work [file join $dir flow]
 set log [file join $dir flow.log]
 

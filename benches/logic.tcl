@@ -5,11 +5,7 @@ package require csv
 source [file join [file dirname [info script]] lib bench.tcl]
 
 set root $bench::root
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set dir $env(SIGNOFF_DIR)
-} else {
-    set dir [file join $root build logic]
-}
+set dir [bench::folder logic]
 file mkdir $dir
 
 proc fail {message} {

@@ -13,6 +13,15 @@ proc bench::env {name} {
     return $::env($name)
 }
 
+# Run folder: signoff's, or one under build/ when a bench is run by hand
+proc bench::folder {name} {
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        return $::env(SIGNOFF_DIR)
+    }
+    variable root
+    return [file join $root build $name]
+}
+
 # Deck with the corner's header, the listed cells and the project's levels
 proc bench::write_deck {path title body} {
     variable root

@@ -38,9 +38,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **A deck parameter named `ln`** clashes with ngspice's ln() function and shows up as "Undefined parameter [swx_nrds]" inside the kit's models. Such names are avoided.
 
-**Slow operating points in the trim search.** Every operating point of the core took about 5,400 iterations and 3 s, because Newton alone never converges and ngspice tries gmin stepping before source stepping. A trim run (59 operating points) took about 220 s, and the 30 tt samples set the length of CI. `bench::output` now asks for source stepping alone (`option gminsteps=0`) and falls back to the default (`gminsteps=1`) where that fails. `signoff sim signoff/gustr.toml trim --corner tt --samples 0` then took 52 s, chose the same code (15) and printed outputs within 0.12 mV of the earlier run.
+**Slow operating points in the trim search.** Every operating point of the core took about 5,400 iterations and 3 s, because Newton alone never converges and ngspice tries gmin stepping before source stepping. A trim run (59 operating points) took about 220 s, and the 30 tt samples set the length of CI. `bench::output` now asks for source stepping alone (`option gminsteps=0`) and falls back to the default (`gminsteps=1`) where that fails. `signoff sim signoff/gustr.toml trim --corner tt --samples 0` on the schematic with the extracted core, on the benches of commit f9ef573, then took 52 s, chose the same code (15) and printed outputs within 0.12 mV of the earlier run.
 
-**A single output resistance put the model low at ss.** The model first took one output resistance from 0.1 to 20 mA, and at ss, -40 °C, 3.0 V, 20 mA it gave 1.72798 V where the transistors give 1.732 V, so its own row (model_vout) failed. The pass device leaves weak inversion above about 1 mA and the loop gain rises with it, so the output moves 6 to 9 mV/mA below 1 mA and 0.8 to 1.0 mV/mA above. The model's load term now has the two slopes, each measured at -40, 27 and 125 °C.
+**A single output resistance put the model low at ss.** The model first took one output resistance from 0.1 to 20 mA, and in a model bench run at ss before commit bcd01d4 it gave 1.72798 V at -40 °C, 3.0 V, 20 mA, where the transistors (schematic with the extracted core) give 1.732 V, so its own row (model_vout) failed. The pass device leaves weak inversion above about 1 mA and the loop gain rises with it, so the output moves 6 to 9 mV/mA below 1 mA and 0.8 to 1.0 mV/mA above. The model's load term now has the two slopes, each measured at -40, 27 and 125 °C.
 
 **The register stayed unknown when READY started low in Icarus.** The register resets on the falling edge of rst_n, and a model output that is low from time 0 has no edge, so the first version of the logic bench saw q at X until the first load. READY now reaches rst_n in the testbench through a 1 ps delay, which gives the edge from X to 0 that a real power-up gives. The reset test drives rst_n low at time 0 through a nonblocking update for the same reason.
 
