@@ -42,6 +42,10 @@ build/rtl/gustr_trim_reg.spice: rtl/gustr_trim_reg.sv scripts/synth_trim_reg.tcl
 	@mkdir -p build/rtl
 	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l build/rtl/gustr_trim_reg.yosys.log -c scripts/synth_trim_reg.tcl
 
+# .ic lines that hold the register at 10000 in the benches that start from an operating point
+build/rtl/register_state.spice: build/rtl/gustr_trim_reg.spice scripts/register_state.tcl
+	tclsh scripts/register_state.tcl $< 16 xdut.xreg $@
+
 # Trim code from measured outputs, make trim MEAS=codes.csv
 trim:
 	@test -n "$(MEAS)" || { echo "make trim: give the measured outputs as MEAS=codes.csv (header code,vout)" >&2; exit 2; }
@@ -56,7 +60,7 @@ TEMP ?= 27
 VIN ?= 3.3
 .PHONY: sim test signoff build
 
-build: netlist rtl build/rtl/bench_cells.spice layout
+build: netlist rtl build/rtl/register_state.spice build/rtl/bench_cells.spice layout
 
 sim: build
 	@tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(VIN) $(NETLISTS)

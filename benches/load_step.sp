@@ -1,9 +1,12 @@
 * GUSTR load step, 0.1 to 20 mA in 1 us and back
 .include spice/gustr.spice
 .include benches/pins_idle.spice
+.include build/rtl/register_state.spice
 
 * The transient starts from the operating point with EN high, so the step
-* finds a settled loop and not the tail of a soft start.
+* finds a settled loop and not the tail of a soft start. READY is high there
+* and the register's latches could settle either way, so register_state.spice
+* holds them at 10000 while the operating point is solved.
 vsup sup 0 {vdd}
 rsup sup vin 0.1
 ven en_src 0 {vdd}
@@ -21,7 +24,7 @@ set num_threads=1
 * gear and trtol=1, as in every transient that holds the trim register
 option method=gear
 option trtol=1
-save v(vout)
+save v(vout) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
 tran 20n 300u 0 20n
 
 * deviation from the level settled just before each edge
@@ -40,6 +43,20 @@ echo "dv_rise = $&dv_rise"
 echo "dv_fall = $&dv_fall"
 echo "dv = $&dv"
 echo "start_drift = $&start_drift"
+
+* trim code before the first edge, each bit against half of VOUT
+* A bit between 20% and 80% of VOUT is a latch left metastable, and the code is printed as -1.
+let code = 0
+let unsure = 0
+foreach bit 0 1 2 3 4
+  meas tran t$bit avg v(xdut.t$bit) from=90u to=100u
+  let code = code + 2^$bit * (t$bit gt before_rise/2)
+  let unsure = unsure + (t$bit gt 0.2*before_rise) * (t$bit lt 0.8*before_rise)
+end
+if unsure gt 0
+  let code = -1
+end
+echo "code = $&code"
 
 * VOUT on a 0.1 us grid for the datasheet plot
 set wr_singlescale

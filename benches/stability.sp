@@ -28,6 +28,11 @@ vamp_buf vin vin_buf 0
 vprobe n3g n3b 0 ac 0
 iprobe 0 n3b 0 ac 0
 
+* N2 driving point, inert until the last run
+in2_test 0 n2 dc 0 ac 0
+cn3_hold n3b 0 1e-18
+cfb_hold fb 0 1e-18
+
 .control
 set num_threads=1
 op
@@ -55,12 +60,21 @@ echo "zero_enh_hz = $&zero_enh_hz"
 echo "i_gain = $&i_gain"
 echo "i_follower = $&i_follower"
 
-* N2 pole from the operating point: the diode's gm over the node's gate and drain
-* capacitance, plus 20 fF for the wire from the core to gustr_gain
-let g_n2 = mirror_scale*(@m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds])
-let c_n2 = mirror_scale*@m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + cascode_scale*@m.xref.xm3b.msky130_fd_pr__nfet_g5v0d10v5[cdd] + @m.xgain.xmsb.msky130_fd_pr__nfet_g5v0d10v5[cgg] + 20f
-let pole_n2_hz = g_n2/(2*pi*c_n2)
-echo "pole_n2_hz = $&pole_n2_hz"
+* N2 pole from the operating point, with every device terminal on N2 and the MIM
+* capacitor as its instance reads at the corner. It leaves out the extracted core's
+* wiring and the power-down switch, which carry no fixed names there, and counts the
+* slow pair's gate to ground although the pair's tail follows N2 by about half.
+let pair_scale = 40u/@m.xgain.xmsb.msky130_fd_pr__nfet_g5v0d10v5[w]
+let g_n2_op = mirror_scale*(@m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[gds])
+let c_diode = mirror_scale*(@m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[cgd] + @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[cdg] + @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[cdd] + @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[cgso] + @m.xref.xm1.msky130_fd_pr__pfet_g5v0d10v5[capbd])
+let c_cascode = cascode_scale*(@m.xref.xm3b.msky130_fd_pr__nfet_g5v0d10v5[cdd] + @m.xref.xm3b.msky130_fd_pr__nfet_g5v0d10v5[cgdo] + @m.xref.xm3b.msky130_fd_pr__nfet_g5v0d10v5[capbd])
+let c_pair = pair_scale*(@m.xgain.xmsb.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xgain.xmsb.msky130_fd_pr__nfet_g5v0d10v5[cgso] + @m.xgain.xmsb.msky130_fd_pr__nfet_g5v0d10v5[cgdo])
+let c_mim = @c.xgain.xcn2.c1[capacitance]
+let c_n2_op = c_diode + c_cascode + c_pair + c_mim
+let pole_n2_op_hz = g_n2_op/(2*pi*c_n2_op)
+echo "c_n2_mim = $&c_mim"
+echo "c_n2_op = $&c_n2_op"
+echo "pole_n2_op_hz = $&pole_n2_op_hz"
 
 
 alter @vprobe[acmag]=1
@@ -108,5 +122,18 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata loop_gain.txt loop_db loop_deg
+
+* N2's own pole, wiring included: 1 A into N2 with N3 and FB held by 1 F, so that
+* nothing but the node's own devices and capacitors returns to N2
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=0
+alter @in2_test[acmag]=1
+alter @cn3_hold[capacitance]=1
+alter @cfb_hold[capacitance]=1
+ac dec 40 1 100meg
+let z_n2_rel_db = db(v(n2)/v(n2)[0])
+meas ac pole_n2_hz when z_n2_rel_db=-3.0103 fall=1
+let c_n2_f = imag(1/v(n2))/(2*pi*frequency)
+meas ac c_n2 find c_n2_f at=pole_n2_hz
 .endc
 .end

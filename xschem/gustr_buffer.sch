@@ -28,10 +28,10 @@ C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=GATE}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -150 0 0 {name=M2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -150 0 0 {name=M2[5:0]
 L=0.5
-W=60
-nf=6
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

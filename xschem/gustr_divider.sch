@@ -16,14 +16,14 @@ C {opin.sym} -600 -80 0 0 {name=p9 lab=FB}
 C {ipin.sym} -600 -40 0 0 {name=p10 lab=HOLD}
 C {ipin.sym} -600 0 0 0 {name=p11 lab=READY}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 -400 0 0 {name=RT[11:0]
-L=49.15
+L=48.81
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VOUT,NT[10:0]}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=NT[10:0],NX}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=VSS}
-T {Rtop, about 285 kOhm in 12 equal units, above trim segment 4. L puts the mean of the 30 tt mismatch samples at 1.800 V at code 16, so that the range covers that mean +-4 sigma with codes to spare; the nominal tt part sits at 1.807 V} 80 -420 0 0 0.3 0.3 {}
+T {Rtop, about 293 kOhm in 12 equal units, above trim segment 4. L puts the mean of the 30 tt mismatch samples at 1.800 V at code 16, so that the range covers that mean +-4 sigma with codes to spare; the nominal tt part sits at 1.798 V} 80 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=C1 model=cap_mim_m3_1 W=28.4 L=28.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 0 {name=l4 lab=FBD}
 C {lab_pin.sym} 900 -370 0 0 {name=l5 lab=VOUT}
@@ -52,10 +52,10 @@ C {lab_pin.sym} 0 -130 0 0 {name=l11 lab=NX,S4[39:0]}
 C {lab_pin.sym} 0 -70 0 0 {name=l12 lab=S4[39:0],FBD}
 C {lab_pin.sym} -20 -100 0 0 {name=l13 lab=VSS}
 T {Trim segment 4, 41 units at the bottom of Rtop: the same step as 16 LSB units in Rbot. Its switch is open for codes 16 to 31, so the reset code 10000 needs no switch closed, and the output target does not step when the register wakes up during the soft start} 80 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M4[7:0]
 L=0.15
-W=80
-nf=8
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -80,10 +80,10 @@ C {lab_pin.sym} 0 20 0 0 {name=l18 lab=TAP3,S3[6:0]}
 C {lab_pin.sym} 0 80 0 0 {name=l19 lab=S3[6:0],TAP2}
 C {lab_pin.sym} -20 50 0 0 {name=l20 lab=VSS}
 T {Trim segment 3, 8 LSB units} 80 30 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 50 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 900 50 0 0 {name=M3[7:0]
 L=0.15
-W=80
-nf=8
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -108,10 +108,10 @@ C {lab_pin.sym} 0 170 0 0 {name=l25 lab=TAP2,S2[2:0]}
 C {lab_pin.sym} 0 230 0 0 {name=l26 lab=S2[2:0],TAP1}
 C {lab_pin.sym} -20 200 0 0 {name=l27 lab=VSS}
 T {Trim segment 2, 4 LSB units} 80 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M2[7:0]
 L=0.15
-W=80
-nf=8
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -136,10 +136,10 @@ C {lab_pin.sym} 0 320 0 0 {name=l32 lab=TAP1,S1}
 C {lab_pin.sym} 0 380 0 0 {name=l33 lab=S1,TAP0}
 C {lab_pin.sym} -20 350 0 0 {name=l34 lab=VSS}
 T {Trim segment 1, 2 LSB units} 80 330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 350 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8.sym} 900 350 0 0 {name=M1[7:0]
 L=0.15
-W=80
-nf=8
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -164,10 +164,10 @@ C {lab_pin.sym} 0 470 0 0 {name=l39 lab=TAP0}
 C {lab_pin.sym} 0 530 0 0 {name=l40 lab=VSS}
 C {lab_pin.sym} -20 500 0 0 {name=l41 lab=VSS}
 T {LSB unit 474 Ohm, 5 mV output step at 5 uA} 80 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M0
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M0[7:0]
 L=0.15
-W=80
-nf=8
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

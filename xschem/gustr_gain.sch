@@ -15,10 +15,10 @@ C {ipin.sym} -800 -320 0 0 {name=p8 lab=SS}
 C {opin.sym} -800 -280 0 0 {name=p9 lab=HOLD}
 C {ipin.sym} -800 -240 0 0 {name=p10 lab=PD}
 C {ipin.sym} -800 -200 0 0 {name=p11 lab=PB}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -600 0 0 {name=MB1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -600 0 0 {name=MB1[1:0]
 L=1
-W=40
-nf=2
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -33,11 +33,11 @@ C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=NB}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=NB}
 C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=VSS}
-T {constant-gm cell, unit device in weak inversion} 40 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -400 0 0 {name=MB2[7:0]
+T {constant-gm cell, unit device of two fingers in weak inversion} 40 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -400 0 0 {name=MB2[15:0]
 L=1
-W=40
-nf=2
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,7 +52,7 @@ C {lab_pin.sym} 20 -430 0 0 {name=l5 lab=NP}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=NB}
 C {lab_pin.sym} 20 -370 0 0 {name=l7 lab=RS}
 C {lab_pin.sym} 20 -400 0 0 {name=l8 lab=VSS}
-T {eight units: the cell current is n*kT/q*ln 8 over RB, so gm*R holds over temperature} 40 -440 0 0 0.2 0.2 {}
+T {eight units, sixteen fingers: the cell current is n*kT/q*ln 8 over RB, so gm*R holds over temperature} 40 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=RB
 L=75
 model=res_high_po_0p35
@@ -176,10 +176,10 @@ C {lab_pin.sym} 580 -600 0 0 {name=l33 lab=NP}
 C {lab_pin.sym} 620 -570 0 0 {name=l34 lab=TF}
 C {lab_pin.sym} 620 -600 0 0 {name=l35 lab=VIN}
 T {fast pair tail, two units (2.5 uA at tt)} 640 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -400 0 0 {name=MFA
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -400 0 0 {name=MFA[4:0]
 L=1
-W=50
-nf=5
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -195,10 +195,10 @@ C {lab_pin.sym} 580 -400 0 0 {name=l37 lab=FBD}
 C {lab_pin.sym} 620 -370 0 0 {name=l38 lab=DA}
 C {lab_pin.sym} 620 -400 0 0 {name=l39 lab=TF}
 T {fast pair, PMOS for the 0.5 V input common mode, wide for weak inversion} 640 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -200 0 0 {name=MFB
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -200 0 0 {name=MFB[4:0]
 L=1
-W=50
-nf=5
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -214,10 +214,10 @@ C {lab_pin.sym} 580 -200 0 0 {name=l41 lab=FB}
 C {lab_pin.sym} 620 -170 0 0 {name=l42 lab=DB}
 C {lab_pin.sym} 620 -200 0 0 {name=l43 lab=TF}
 T {fast pair, equal to MFA} 640 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MFD
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MFD[1:0]
 L=4
-W=40
-nf=2
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -233,10 +233,10 @@ C {lab_pin.sym} 580 0 0 0 {name=l45 lab=DA}
 C {lab_pin.sym} 620 30 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l47 lab=VSS}
 T {fast side A diode} 640 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 200 0 0 {name=MFM
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 200 0 0 {name=MFM[1:0]
 L=4
-W=40
-nf=2
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -252,10 +252,10 @@ C {lab_pin.sym} 580 200 0 0 {name=l49 lab=DA}
 C {lab_pin.sym} 620 230 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 620 200 0 0 {name=l51 lab=VSS}
 T {fast side A sink onto N3, 1:1} 640 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 400 0 0 {name=MFD2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 400 0 0 {name=MFD2[1:0]
 L=4
-W=40
-nf=2
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -271,10 +271,10 @@ C {lab_pin.sym} 580 400 0 0 {name=l53 lab=DB}
 C {lab_pin.sym} 620 430 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 620 400 0 0 {name=l55 lab=VSS}
 T {fast side B diode} 640 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 600 0 0 {name=MFM2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 600 0 0 {name=MFM2[1:0]
 L=4
-W=40
-nf=2
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -556,10 +556,10 @@ C {lab_pin.sym} 1780 200 0 0 {name=l113 lab=VCP}
 C {lab_pin.sym} 1820 230 0 0 {name=l114 lab=VCP}
 C {lab_pin.sym} 1820 200 0 0 {name=l115 lab=VIN}
 T {PMOS cascode bias, long and narrow for a VSG above MSC} 1840 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 400 0 0 {name=MCPN
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 400 0 0 {name=MCPN[1:0]
 L=1
-W=40
-nf=2
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -575,10 +575,10 @@ C {lab_pin.sym} 1780 400 0 0 {name=l117 lab=NB}
 C {lab_pin.sym} 1820 430 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1820 400 0 0 {name=l119 lab=VSS}
 T {PMOS cascode bias current} 1840 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 600 0 0 {name=MSN
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 600 0 0 {name=MSN[3:0]
 L=8
-W=80
-nf=4
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -594,10 +594,10 @@ C {lab_pin.sym} 1780 600 0 0 {name=l121 lab=DU}
 C {lab_pin.sym} 1820 630 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 1820 600 0 0 {name=l123 lab=VSS}
 T {slow side B NMOS diode} 1840 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 800 0 0 {name=MSNM[2:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 800 0 0 {name=MSNM[11:0]
 L=8
-W=80
-nf=4
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -613,10 +613,10 @@ C {lab_pin.sym} 1780 800 0 0 {name=l125 lab=DU}
 C {lab_pin.sym} 1820 830 0 0 {name=l126 lab=VSS}
 C {lab_pin.sym} 1820 800 0 0 {name=l127 lab=VSS}
 T {slow side B sink onto N3, 1:3} 1840 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -600 0 0 {name=MFX
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -600 0 0 {name=MFX[1:0]
 L=1
-W=40
-nf=2
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -632,10 +632,10 @@ C {lab_pin.sym} 2380 -600 0 0 {name=l129 lab=NB}
 C {lab_pin.sym} 2420 -570 0 0 {name=l130 lab=VSS}
 C {lab_pin.sym} 2420 -600 0 0 {name=l131 lab=VSS}
 T {one bias unit against RN, so the slow pair sits near balance} 2440 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -400 0 0 {name=MCS
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -400 0 0 {name=MCS[3:0]
 L=1
-W=40
-nf=4
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -13,8 +13,8 @@ C {ipin.sym} -800 -400 0 0 {name=p6 lab=PD}
 C {ipin.sym} -800 -360 0 0 {name=p7 lab=PB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -600 0 0 {name=M1
 L=0.5
-W=100
-nf=5
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,11 +29,11 @@ C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=N2}
 C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=N2}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=VIN}
-T {enhancement-side diode, wide so that it stays in weak inversion at ff, 125 C: FB to N2 gain 0.80 to 0.99} 40 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=M2
+T {enhancement-side diode, 100 um in five fingers, wide so that it stays in weak inversion at ff, 125 C: FB to N2 gain 0.80 to 0.99} 40 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=M2[4:0]
 L=0.5
-W=100
-nf=5
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,8 +127,8 @@ C {lab_pin.sym} 20 400 0 0 {name=l24 lab=VSS}
 T {upper cascode, equal to M3B} 40 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=M5_0
 L=0.5
-W=100
-nf=10
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -143,11 +143,11 @@ C {lab_pin.sym} 20 570 0 0 {name=l25 lab=XE}
 C {lab_pin.sym} -20 600 0 0 {name=l26 lab=FB}
 C {lab_pin.sym} 20 630 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l28 lab=VSS}
-T {12 units of 100 um at minimum length in weak inversion: six times the native area sets the FB drift. Drawn as separate instances so that the stability bench can read one unit's operating point} 40 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=M5_1
+T {1200 um at minimum length in 120 fingers of 10 um, in weak inversion: six times the native width sets the FB drift. One finger stands apart as M5_0 so that the stability bench can read its operating point} 40 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=M5[119:1]
 L=0.5
-W=100
-nf=10
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -162,10 +162,10 @@ C {lab_pin.sym} 20 770 0 0 {name=l29 lab=XE}
 C {lab_pin.sym} -20 800 0 0 {name=l30 lab=FB}
 C {lab_pin.sym} 20 830 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 800 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -600 0 0 {name=M5_2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -600 0 0 {name=M1[4:1]
 L=0.5
-W=100
-nf=10
+W=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -173,179 +173,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -630 0 0 {name=l33 lab=XE}
-C {lab_pin.sym} 580 -600 0 0 {name=l34 lab=FB}
-C {lab_pin.sym} 620 -570 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 620 -600 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -400 0 0 {name=M5_3
-L=0.5
-W=100
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -430 0 0 {name=l37 lab=XE}
-C {lab_pin.sym} 580 -400 0 0 {name=l38 lab=FB}
-C {lab_pin.sym} 620 -370 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 620 -400 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -200 0 0 {name=M5_4
-L=0.5
-W=100
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -230 0 0 {name=l41 lab=XE}
-C {lab_pin.sym} 580 -200 0 0 {name=l42 lab=FB}
-C {lab_pin.sym} 620 -170 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 620 -200 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=M5_5
-L=0.5
-W=100
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -30 0 0 {name=l45 lab=XE}
-C {lab_pin.sym} 580 0 0 0 {name=l46 lab=FB}
-C {lab_pin.sym} 620 30 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 200 0 0 {name=M5_6
-L=0.5
-W=100
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 170 0 0 {name=l49 lab=XE}
-C {lab_pin.sym} 580 200 0 0 {name=l50 lab=FB}
-C {lab_pin.sym} 620 230 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 620 200 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 400 0 0 {name=M5_7
-L=0.5
-W=100
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 370 0 0 {name=l53 lab=XE}
-C {lab_pin.sym} 580 400 0 0 {name=l54 lab=FB}
-C {lab_pin.sym} 620 430 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 620 400 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 600 0 0 {name=M5_8
-L=0.5
-W=100
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 570 0 0 {name=l57 lab=XE}
-C {lab_pin.sym} 580 600 0 0 {name=l58 lab=FB}
-C {lab_pin.sym} 620 630 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 620 600 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 800 0 0 {name=M5_9
-L=0.5
-W=100
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 620 770 0 0 {name=l61 lab=XE}
-C {lab_pin.sym} 580 800 0 0 {name=l62 lab=FB}
-C {lab_pin.sym} 620 830 0 0 {name=l63 lab=VSS}
-C {lab_pin.sym} 620 800 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -600 0 0 {name=M5_10
-L=0.5
-W=100
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 -630 0 0 {name=l65 lab=XE}
-C {lab_pin.sym} 1180 -600 0 0 {name=l66 lab=FB}
-C {lab_pin.sym} 1220 -570 0 0 {name=l67 lab=VSS}
-C {lab_pin.sym} 1220 -600 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -400 0 0 {name=M5_11
-L=0.5
-W=100
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 -430 0 0 {name=l69 lab=XE}
-C {lab_pin.sym} 1180 -400 0 0 {name=l70 lab=FB}
-C {lab_pin.sym} 1220 -370 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 1220 -400 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 1200 -200 0 0 {name=M6[1:0]
+C {lab_pin.sym} 620 -630 0 0 {name=l33 lab=VIN}
+C {lab_pin.sym} 580 -600 0 0 {name=l34 lab=N2}
+C {lab_pin.sym} 620 -570 0 0 {name=l35 lab=N2}
+C {lab_pin.sym} 620 -600 0 0 {name=l36 lab=VIN}
+T {the other four fingers of M1} 640 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1200 -200 0 0 {name=M6[19:0]
 L=0.9
-W=100
-nf=10
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -418,15 +257,15 @@ C {lab_pin.sym} 1180 400 0 0 {name=l86 lab=VC}
 C {lab_pin.sym} 1220 430 0 0 {name=l87 lab=VR}
 C {lab_pin.sym} 1220 400 0 0 {name=l88 lab=VSS}
 T {a quarter of the cascode width, so VC rises with the branch current} 1240 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 600 0 0 {name=R1
-L=120
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 600 0 0 {name=R1[5:0]
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l89 lab=VR}
-C {lab_pin.sym} 1200 630 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 1200 570 0 0 {name=l89 lab=VR,RS[4:0]}
+C {lab_pin.sym} 1200 630 0 0 {name=l90 lab=RS[4:0],VSS}
 C {lab_pin.sym} 1180 600 0 0 {name=l91 lab=VSS}
-T {about 0.3 V at 2 uA: drain headroom of M5 and M6} 1240 560 0 0 0.2 0.2 {}
+T {about 0.3 V at 2 uA: drain headroom of M5 and M6. 120 um in six segments, as drawn} 1240 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 800 0 0 {name=M9
 L=0.5
 W=1

@@ -260,10 +260,10 @@ C {lab_pin.sym} 920 220 0 1 {name=l49 lab=VIN}
 C {lab_pin.sym} 880 250 0 0 {name=l50 lab=PB}
 C {lab_pin.sym} 920 280 0 1 {name=l51 lab=SS}
 C {lab_pin.sym} 920 250 0 1 {name=l52 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 250 0 0 {name=MP8
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 250 0 0 {name=MP8[3:0]
 L=0.5
-W=40
-nf=4
+W=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
