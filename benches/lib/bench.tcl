@@ -155,14 +155,40 @@ proc bench::output {args} {
     return [bench::operating_point v(vout)]
 }
 
-# Source stepping alone finds the core's operating point about five times faster
-# than ngspice's default, which tries gmin stepping first (gminsteps=1). The
-# default is the fallback for a point where source stepping fails.
+# Source stepping alone, without ngspice's first plain Newton pass (noopiter), finds
+# the core's operating point about six times faster than the default, which tries
+# Newton and gmin stepping first. Whether a point converges depends on the path
+# more than on the point: a tt sample that failed at 27 C, 3.6 V, 0.1 mA with the
+# Newton pass converged without it, and also with reltol at 1e-4. So a failed
+# point is tried again with reltol at 1e-4 and then with gmin stepping first. The
+# DC benches run at ngspice's default reltol of 1e-3, which the second attempt puts back.
+set bench::op_attempts {
+    {set {gminsteps=0 noopiter=1} reset {}}
+    {set {gminsteps=0 noopiter=1 reltol=1e-4} reset {reltol=1e-3}}
+    {set {gminsteps=1 noopiter=0} reset {}}
+}
+
 proc bench::operating_point {probe} {
-    if {[catch {bench::command "option gminsteps=0\nop\nprint $probe"} text]} {
-        set text [bench::command "option gminsteps=1\nop\nprint $probe"]
+    variable op_attempts
+    set count [llength $op_attempts]
+    foreach attempt $op_attempts {
+        incr count -1
+        set lines {}
+        foreach option [dict get $attempt set] {
+            lappend lines "option $option"
+        }
+        lappend lines op "print $probe"
+        set failed [catch {bench::command [join $lines \n]} text]
+        foreach option [dict get $attempt reset] {
+            bench::command "option $option"
+        }
+        if {!$failed} {
+            return [bench::value $text $probe]
+        }
+        if {$count == 0} {
+            error $text
+        }
     }
-    return [bench::value $text $probe]
 }
 
 # Output at every code at 27 C, 3.3 V and 1 mA
