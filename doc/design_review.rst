@@ -6,7 +6,7 @@ cards, and a second set of cases was found later by reading the plan and the
 specification. This table keeps each finding with the run that covers it now.
 Unless a row says otherwise, the figures in its last column come from the
 recorded run in ``doc/runs/gustr`` (``signoff run signoff/gustr.toml`` on
-commit 9fbe8f3, gustr_ref_amp as its extracted layout and every other cell as
+commit 9722f9c, gustr_ref_amp as its extracted layout and every other cell as
 its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
 
 .. list-table::
@@ -28,16 +28,18 @@ its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
        A block run of gustr_bias alone, kept outside the repository, gave a
        unit current of 1.000, 0.987 and 0.986 µA at tt, ss and ff.
      - stability prints i_follower = 19.5 µA at tt and 19.7 µA at ss
-       (20 mA). phase_margin is met at every corner (63.1°, 53.0° and 65.6°
-       at 0.1 mA, 91.0°, 98.1° and 88.9° at 20 mA).
+       (20 mA). phase_margin is met at every corner (63.0°, 52.8° and 65.3°
+       at 0.1 mA, 90.5°, 97.2° and 88.6° at 20 mA).
    * - R2
      - The N2 pole follows the native current, which is 50 to 90 times lower
        at ss, -40 °C, and falls under the 20 mA unity gain.
      - high
      - Both branches carry a g5v0d10v5 cascode, and the loop was rebuilt in
        two paths (F1), so that N2 sets only the slow path's pole.
-     - stability prints pole_n2_hz = 14.4 MHz at tt and 168 kHz at ss
-       (20 mA), and phase_margin is met at every corner.
+     - stability prints pole_n2_hz = 2.23 MHz at tt and 23.6 kHz at ss
+       (20 mA), read from N2's own impedance with every capacitor on the
+       node (K9), and phase_margin is met at every corner. The N2 pole
+       sits under f_u at ss, where N2 carries only the slow path.
    * - R3
      - N2 follows VIN only when both branches have the same output
        conductance, otherwise rejection at 10 kHz falls to 23 to 33 dB.
@@ -45,15 +47,16 @@ its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
      - The enhancement and native branches have equal cascodes (40 µm,
        L = 1 µm) under one gate bias.
      - psrr prints psrr_db = 36.5 dB at tt and 44.2 dB at ff. At ss it prints
-       16.7 dB with eps = 0.75 (J1, H1), and psrr_10k at ss is on the
+       16.9 dB with eps = 0.74 (J1, H1), and psrr_10k at ss is on the
        pending list.
    * - R4
      - The load error is one-sided and reaches 37 to 59 mV at ff, 125 °C.
      - medium
      - The load share of the error budget is ±35 mV.
      - vout_accuracy is met over every point of -40 to 125 °C, 3.0 to
-       3.6 V and 0.1 to 20 mA: 1.749 to 1.822 V at tt, 1.732 to 1.826 V at
-       ss and 1.761 to 1.809 V at ff.
+       3.6 V and 0.1 to 20 mA: 1.746 to 1.819 V at tt, 1.734 to 1.829 V at
+       ss and 1.763 to 1.812 V at ff. On the samples at ss one point misses
+       (K6).
    * - R5
      - Trim switches in the divider current make the carry at code 16 two LSB,
        and a 14 mV LSB puts code 31 near 2.0 V.
@@ -64,25 +67,27 @@ its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
        samples at tt) plus the corner shifts, so the range (1.725 to 1.884 V)
        covers it with margin. The MSB segment later moved to the bottom of
        Rtop (see J6), so its switch sits at FBD with about 1.3 V of VGS.
-     - trim prints step_max = 6.0 mV and vout_code31 = 1.891 V at nominal
-       tt (at most 1.924 V over the 30 samples), and vout_trimmed is 1.797
-       to 1.803 V on every sample.
+     - trim prints step_max = 6.0 mV and vout_code31 = 1.882 V at nominal
+       tt (at most 1.916 V over the 30 tt samples and 1.939 V over the ss
+       samples), and vout_trimmed is 1.798 to 1.803 V on every tt sample.
    * - R6
      - Nothing limits inrush, so the pass draws 110 to 180 mA at enable and
        the output peaks near 2 V.
      - medium
      - A pass replica in gustr_startup limits the pass current to about
-       35 mA, always active, so every rise of EN starts limited.
-     - startup_inrush is 16.4 to 49.9 mA over the twelve points of the
-       three corners and startup_peak at most 1.855 V. reenable prints
-       i_peak = 23.3, 20.5 and 18.9 mA.
+       35 mA while READY is low, so every rise of EN starts limited. A
+       device (MRY) disarms it once READY is high, because its limit fell to
+       15 mA on one tt sample at 125 °C (design notes).
+     - startup_inrush is 16.2 to 49.5 mA over the twelve points of the
+       three corners and startup_peak at most 1.849 V. reenable prints
+       i_peak = 23.0, 19.7 and 18.6 mA.
    * - R7
      - A settling time measured against the run's own final value passes a
        regulator that never starts.
      - medium
      - The startup bench prints t_settle only when the final output lies
        within 1.728 to 1.872 V.
-     - startup prints t_settle from 132 to 292 µs over the corners and both
+     - startup prints t_settle from 134 to 295 µs over the corners and both
        temperature ends. The planted fault ``startup_pd_polarity``
        (``tests/faults/startup_pd_polarity.patch``) is a [[fault]] in
        signoff/gustr.toml, and the run fails the startup row with it.
@@ -93,7 +98,7 @@ its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
      - READY is a VOUT-domain output, the register loads only while READY is
        high, and TRIM_D is loaded after every rise of READY.
      - sim offers code 3 while READY is low and prints code_dropped = 16,
-       code_after_brownout = 16 and code_final = 15 at tt, and trim_sequence
+       code_after_brownout = 16 and code_final = 16 at tt, and trim_sequence
        is met at tt, ss and ff. The logic bench runs the register around the
        model in Icarus through the same sequence (31 checks, failures = 0),
        and the planted reset-code fault ``trim_reg_reset_code`` fails it.
@@ -102,14 +107,14 @@ its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
        GATE headroom at 3.0 V, ss, -40 °C.
      - low
      - The follower's n-well is tied to GATE.
-     - stability prints gate_v = 1.981 V at tt and 1.537 V at ss (20 mA),
-       and vout_accuracy at ss, 3.0 V, 20 mA is met (1.732 V).
+     - stability prints gate_v = 1.978 V at tt and 1.532 V at ss (20 mA),
+       and vout_accuracy at ss, 3.0 V, 20 mA is met (1.7335 V).
    * - R10
      - FB is a threshold difference plus a kT/q term, not a sum of opposite
        drifts.
      - low
      - The description was corrected; the size ratio sets the drift.
-     - trim prints tc_ppm = 154 ppm/°C at tt, a stretch row that is missed
+     - trim prints tc_ppm = 157 ppm/°C at tt, a stretch row that is missed
        (J5).
    * - S1
      - READY can rise at VOUT = 1.0 V, and a controller that loads at once
@@ -118,25 +123,26 @@ its schematic), at tt 27 °C 3.3 V, ss -40 °C 3.0 V and ff 125 °C 3.6 V.
      - TRIM_LD must rise no earlier than 20 µs after READY (VOUT has then
        settled at tt).
      - sim finds READY's rise in a first run and loads at that time plus
-       20 µs (t_ready = 169.3 µs, t_first_load = 190 µs, code_loaded = 15 at
+       20 µs (t_ready = 171.9 µs, t_first_load = 192 µs, code_loaded = 16 at
        tt). The startup bench loads the corner's code at the latest edge,
        200 µs after READY, and the startup row is met at every corner.
    * - S2
      - Re-enabling with VOUT at 1.5 V skipped soft start and drew over
        100 mA at ff, 3.6 V.
      - medium
-     - The inrush limit is always active, whatever VOUT is.
+     - The inrush limit acts whenever READY is low, whatever VOUT is, so it
+       acts at every re-enable.
      - reenable (own rows reenable_peak and reenable_inrush) prints
-       vout_peak = 1.815, 1.809 and 1.796 V and i_peak = 23.3, 20.5 and
-       18.9 mA at tt, ss and ff.
+       vout_peak = 1.806, 1.800 and 1.788 V and i_peak = 23.0, 19.7 and
+       18.6 mA at tt, ss and ff.
    * - S3
      - The load-step figure measured from the final value hides the
        load-regulation shift.
      - medium
      - dv is the largest difference between VOUT and its level settled just
        before each edge, over both edges.
-     - load_step prints dv = 53.5, 64.1 and 60.6 mV at tt, ss and ff
-       (dv_rise = 53.5 mV and dv_fall = 39.5 mV at tt).
+     - load_step prints dv = 52.8, 63.3 and 59.7 mV at tt, ss and ff
+       (dv_rise = 52.8 mV and dv_fall = 39.1 mV at tt).
 
 Review of the first cut and of the loop
 ---------------------------------------
@@ -170,7 +176,8 @@ cells from their schematics, at each corner's own temperature and supply
        diode against a matched diode on the native branch (N2R), so its pole
        no longer sets the loop's phase. The stability bench reads the branch
        current from the enhancement-side diode itself.
-     - stability prints i_branch = 13.9 nA, pole_n2_hz = 168 kHz,
+     - stability prints i_branch = 13.9 nA, pole_n2_hz = 168 kHz (an
+       estimate that left out the 2 pF on N2, see K9),
        f_u = 103 kHz and pm_deg = 99.1° at ss, 20 mA (58.9° at 0.1 mA, gain
        margin 20.8 and 45.5 dB). The per-corner loop budget is in the design
        notes.
@@ -184,7 +191,8 @@ cells from their schematics, at each corner's own temperature and supply
        1.7743 V, sigma 15.4 mV, mean -4 sigma not covered. On the commit
        that added the J rows: codes 9 to 22, mean 1.8008 V, sigma 16.0 mV,
        mean ±4 sigma inside codes 4 to 28, vout_code31 at most 1.924 V.
-       ss and ff are not sampled, so trim_range stays on the pending list.
+       The samples at ss and ff are now run as well (K6), and trim_range
+       stays on the pending list with their figures.
    * - F3
      - The startup bench kept the reset code at ff, -40 °C, the output
        overshot to 1.979 V at ss, -40 °C, and the input drew 60.4 mA.
@@ -227,8 +235,11 @@ cells from their schematics, at each corner's own temperature and supply
      - high
      - N2 is a diode node in the slow path only, with 20 fF of wire counted
        in the bench.
-     - stability prints pole_n2_hz = 14.4 MHz, 168 kHz and 276 MHz at tt,
-       ss and ff (20 mA).
+     - On 2b4098d stability printed pole_n2_hz = 14.4 MHz, 168 kHz and
+       276 MHz at tt, ss and ff (20 mA), an estimate that left out the 2 pF
+       from N2 to VIN. Read from N2's own impedance (K9), the recorded run
+       on 9722f9c prints 2.23 MHz, 23.6 kHz and 47.0 MHz with c_n2 = 2.46,
+       2.68 and 2.21 pF.
    * - G3
      - The gain floor was worked at -40 °C only, and at ss, 125 °C the load
        error grows.
@@ -350,9 +361,10 @@ commit that last changed these rows unless it says otherwise.
    * - J4
      - The accuracy margin is 9 mV at ss, -40 °C, 3.0 V, 20 mA.
      - medium
-     - None. The row is met.
-     - vout_accuracy prints 1.7317 V at worst (ss) in the recorded run on
-       9fbe8f3.
+     - None. The row is met on the nominal part.
+     - vout_accuracy prints 1.7335 V at worst (ss) in the recorded run on
+       9722f9c. On the ss samples vout_accuracy_samples misses, at 1.7247 V
+       (K6).
    * - J5
      - The trimmed temperature coefficient at typical is 114 to 151 ppm/°C
        against the 100 ppm/°C stretch row, because FB is bowed.
@@ -379,6 +391,86 @@ commit that last changed these rows unless it says otherwise.
      - The trim procedure in the README measures the codes in rising order.
      - No bench runs a falling code sweep.
 
+Review of the recorded circuit
+------------------------------
+
+A later review read the circuit of the recorded run on commit 9fbe8f3 and
+measured it with copies of the project's decks at tt, ss and ff, on mismatch
+draws at corners that the sign-off run did not then sample. Four of its
+findings concern what the benches measure, and are covered here (K6, K8, K9
+and K11). The others concern the loop's standing level, the transitions and
+the model, and are listed in ``signoff/pending`` until the circuit that
+answers them is built. Unless a row says otherwise, the last column comes
+from the recorded run in ``doc/runs/gustr`` (``signoff run
+signoff/gustr.toml`` on commit 9722f9c).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and what it printed
+   * - K6
+     - The project's notes said that signoff samples mismatch at tt only,
+       but a row with samples runs at every corner it names. No sampled run
+       covered the accuracy row at ss or ff, and six ss draws in the review
+       trimmed to 1.7339 to 1.7385 V at -40 °C, 3.0 V, 20 mA.
+     - medium
+     - Project rows vout_accuracy_samples (the trim bench's twelve accuracy
+       points) and trim_spare_low and trim_spare_high, each with 30 samples
+       at tt, ss and ff.
+     - The 30 samples chose codes 11 to 22 at tt, 7 to 19 at ss and 15 to
+       27 at ff, so trim_spare_low and trim_spare_high are met with at
+       least 4 codes spare. vout_accuracy_samples is 1.7385 to 1.8271 V at
+       tt and 1.7576 to 1.8131 V at ff, and misses at ss, where sample 15
+       trims to 1.7247 V at -40 °C, 3.0 V, 20 mA (2 of 360 points outside).
+       That row and trim_range (mean ±4 sigma at ss and ff) are on the
+       pending list.
+   * - K8
+     - The kit's models depend on total width, so a W=100, nf=10 device and
+       the ten fingers that Magic extracts differ, and the schematic core
+       trimmed to code 14 where the extracted core trimmed to code 15 (tt).
+     - medium
+     - Every multi-finger device of the schematics is a vector of
+       single-finger instances, and R1 is drawn as its six segments. Rtop
+       was shortened so that the tt sample mean stays at 1.800 V.
+     - ``signoff sim signoff/gustr.toml trim --corner tt --samples 0`` on
+       commit 62647f0 chose code 16 with the extracted core (untrimmed
+       1.7980 V) and with ``--schematic`` (1.7982 V). ``signoff sim
+       signoff/core.toml core_balance`` gave fb_balance = 0.50739, 0.51194
+       and 0.48798 V extracted against 0.50740, 0.51194 and 0.48797 V on
+       the schematic at tt, ss and ff. The 30 tt samples of the recorded
+       run have a mean of 1.7991 V at code 16.
+   * - K9
+     - The lowest phase margin lies between the locked row's two loads, and
+       pole_n2_hz left out the 2 pF from N2 to VIN.
+     - low
+     - A project row phase_margin_mid at 0.3, 1 and 3 mA, and the N2 pole
+       read from N2's own impedance with every capacitor on the node.
+     - phase_margin_mid prints 62.7°, 51.6° and 61.1° at its lowest, each
+       at 0.3 mA (tt, ss, ff), against 45°. stability prints pole_n2_hz =
+       23.6 kHz at ss, 20 mA with c_n2 = 2.68 pF, of which the MIM
+       capacitor is 2.32 pF (c_n2_mim). load_step_temp, the load step at
+       -40 and 125 °C, prints at most 62.6, 66.2 and 59.7 mV, so the
+       84 mV expected at ss, 125 °C was not seen.
+   * - K11
+     - The load_step, line_step and iq decks start from an operating point
+       at which the register's latches may settle either way, and a crossing
+       run held code 0 instead of 16.
+     - medium
+     - ``scripts/register_state.tcl`` writes ``.ic`` lines from the mapped
+       register that hold every latch at 10000 while the operating point is
+       solved. The iq deck starts from that point too, because its old
+       window followed an unsettled soft start.
+     - load_step, line_step (both loads), iq and reenable each print
+       code = 16 at tt, ss and ff, and the project rows load_step_code,
+       line_step_code, iq_code and reenable_code hold it there. iq now reads
+       53.2, 43.3 and 168.0 µA at tt, ss and ff (19.5 µA at ss before, from
+       an unsettled window).
+
 Planted faults
 --------------
 
@@ -400,7 +492,7 @@ fails. The last column comes from the recorded runs in ``doc/runs/``.
      - The power-down driver of gustr_startup takes the Schmitt output
        instead of its inverse, so the regulator never starts (R7).
      - startup
-     - caught (gustr run on 9fbe8f3): none of the six
+     - caught (gustr run on 9722f9c): none of the six
        startup runs printed t_settle
    * - divider_segment_length
      - One unit of the divider's fixed lower leg is drawn with L = 3.742 µm
@@ -408,16 +500,16 @@ fails. The last column comes from the recorded runs in ``doc/runs/``.
        no code brings it back into the band. The model takes its divider
        ratios from the faulty divider, so its own output moves.
      - model_vout
-     - caught (gustr run on 9fbe8f3): model_vout
-       read 1.850 to 1.968 V, 30 of its 36 points outside the band
+     - caught (gustr run on 9722f9c): model_vout
+       read 1.841 to 1.958 V, 24 of its 36 points outside the band
    * - trim_reg_reset_code
      - The trim register's reset code is written as 00000 instead of 10000.
      - logic_bench
-     - caught (gustr run on 9fbe8f3): the logic
+     - caught (gustr run on 9722f9c): the logic
        bench printed failures = 12
    * - mirror_drain_via
      - In the drawn core, one drain finger of the N2R mirror device is left
        without its via (``signoff/core.toml``).
      - lvs
-     - caught (core run on 9fbe8f3): LVS found 7
+     - caught (core run on 9722f9c): LVS found 7
        devices of pfet_g5v0d10v5 in the layout against 6

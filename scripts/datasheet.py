@@ -300,7 +300,7 @@ def results_section(runs):
     lines.append(
         f"Every row of both recorded runs is listed below, with the worst value at each corner and its margin "
         f"to the limit (a negative margin is a miss). Where a row sets its own points (both loads, both "
-        f"temperature ends, both supplies, or the mismatch samples at tt), the worst of them is given. A blank "
+        f"temperature ends, both supplies, or the mismatch samples), the worst of them is given. A blank "
         f"cell is a corner at which the row is not run. Stretch rows are printed and gate nothing. Rows of the "
         f"{run_label(gustr)} come from the schematic with the extracted core (gustr_ref_amp as its extracted "
         f"Magic layout, every other cell as its schematic), and the row of the {run_label(core)} from the "
@@ -341,7 +341,7 @@ def results_section(runs):
         unlisted = [f"`{row['name']}`" for row, _, run in binding
                     if not any(check["check"] == "spec" and check["name"] == row["name"] and check.get("pending")
                                for check in run["checks"])]
-        lines.append(f"Missed binding rows: {join_words(names)}.")
+        lines.append(f"Missed rows: {join_words(names)}.")
         if unlisted:
             lines.append(f"Of these, {join_words(unlisted)} had no entry in `signoff/pending` when the run was made.")
         else:
@@ -379,9 +379,25 @@ def trim_section(gustr, plots):
     missing = [corner for corner in CORNERS if corner not in nominal]
     if missing:
         fail(f"doc/runs/gustr/trim.csv has no row for {', '.join(missing)}")
-    sample_codes = [int(float(row["code"])) for row in trim if "sample" in row["where"]]
+    sample_codes = {}
+    for row in trim:
+        corner, _, sample = row["where"].partition(" sample ")
+        if sample:
+            sample_codes.setdefault(corner, []).append(int(float(row["code"])))
     if not sample_codes:
         fail("doc/runs/gustr/trim.csv has no mismatch samples")
+    sampled = [corner for corner in CORNERS if corner in sample_codes]
+    code_ranges = join_words(f"{min(sample_codes[corner])} to {max(sample_codes[corner])} at {corner}"
+                             for corner in sampled)
+    accuracy = rows.get("vout_accuracy_samples")
+    if accuracy is None:
+        fail("doc/runs/gustr has no row vout_accuracy_samples")
+    accuracy_ranges = []
+    for corner in sampled:
+        values = [value["value"] for value in accuracy["values"] if value["where"].split()[0] == corner]
+        if not values:
+            fail(f"vout_accuracy_samples has no value at {corner}")
+        accuracy_ranges.append(f"{number_text(min(values), 'V')} to {number_text(max(values), 'V')} at {corner}")
     step = max(float(row["step_max"]) for row in trim)
     code31 = max(float(row["vout_code31"]) for row in trim)
     spread = [value["value"] for value in untrimmed["values"]]
@@ -389,16 +405,17 @@ def trim_section(gustr, plots):
 
     lines = ["## Accuracy and trim", ""]
     lines.append(
-        f"Before trim, the {samples.group(1) if samples else len(sample_codes)} mismatch samples at tt, 27 °C, "
+        f"Before trim, the {samples.group(1) if samples else len(sample_codes['tt'])} mismatch samples at tt, 27 °C, "
         f"3.3 V and 1 mA spread from {number_text(min(spread), 'V')} to {number_text(max(spread), 'V')} "
         f"(mean ± 3σ, `vout_untrimmed`). After the trim search every sample lies between "
         f"{number_text(min(trimmed), 'V')} and {number_text(max(trimmed), 'V')} (`vout_trimmed`). "
-        f"The searches chose codes {min(sample_codes)} to {max(sample_codes)} over the samples, and codes "
+        f"The searches chose codes {code_ranges} over the samples of each corner, and codes "
         f"{join_words(str(int(float(nominal[corner]['code']))) for corner in CORNERS)} at nominal tt, ss and ff. "
         f"At least {int(spare_low)} codes remained below the chosen code and {int(spare_high)} above it on every "
         f"sample (`trim_spare_low`, `trim_spare_high`). The largest step between neighbouring codes was "
         f"{number_text(step, 'V', [0.0])} and code 31 gave at most {number_text(code31, 'V')} on any corner or "
-        f"sample ({label}).")
+        f"sample ({label}). After each sample's own trim, the accuracy points from -40 to 125 °C, 3.0 to 3.6 V "
+        f"and 0.1 to 20 mA lie between {join_words(accuracy_ranges)} (`vout_accuracy_samples`).")
     lines.append("")
     lines += plot_lines(plots, "vout_temp")
     return lines

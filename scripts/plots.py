@@ -117,6 +117,9 @@ def plot_loop(runs, out, options):
     for corner, paths in found.items():
         for path in paths:
             load = spice_number(re.search(r"_iload_([^/]+)/", path).group(1))
+            # The mid loads of phase_margin_mid run the same bench; the plot keeps the locked row's two.
+            if not any(abs(load - end) < 1e-9 for end in (1e-4, 2e-2)):
+                continue
             curves = read_curves(path)
             files.append(path)
             label = f"{corner}, {load * 1e3:g} mA"

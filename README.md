@@ -43,35 +43,40 @@ The integrator loads TRIM_D after every rise of READY, because a brown-out or a 
 
 ## Results
 
-Each figure is from `signoff run signoff/gustr.toml` on commit 9fbe8f3 (recorded in `doc/runs/gustr`, the source of `doc/datasheet.md`), at each corner's own temperature and supply. gustr_ref_amp runs as its extracted layout (Magic, with capacitance) and every other cell as its schematic, so every row below comes partly from the extracted core. Where a row sets its own points (both loads, both temperature ends, both supplies), the worst of them is given.
+Each figure is from `signoff run signoff/gustr.toml` on commit 9722f9c (recorded in `doc/runs/gustr`, the source of `doc/datasheet.md`), at each corner's own temperature and supply. gustr_ref_amp runs as its extracted layout (Magic, with capacitance) and every other cell as its schematic, so every row below comes partly from the extracted core. Every multi-finger device of the schematics is written as the single fingers that a layout extracts, so a run with the schematic core gives the same trim code (16 at tt, 0.2 mV apart, on commit 62647f0). Where a row sets its own points (loads, temperature ends, supplies or mismatch samples), the worst of them is given.
 
 | Row | Limit | tt, 27 °C, 3.3 V | ss, -40 °C, 3.0 V | ff, 125 °C, 3.6 V |
 |---|---|---|---|---|
-| vout_accuracy, after trim, -40 to 125 °C, 3.0 to 3.6 V, 0.1 to 20 mA | 1.728 to 1.872 V | 1.749 to 1.822 V | 1.732 to 1.826 V | 1.761 to 1.809 V |
-| vout_trimmed, 30 mismatch samples | 1.785 to 1.815 V | 1.797 to 1.803 V | | |
-| phase_margin, 0.1 / 20 mA | 45° | 63.1° / 91.0° | 53.0° / 98.1° | 65.6° / 88.9° |
-| load_step | 80 mV | 53.5 mV | 64.1 mV | 60.6 mV |
-| psrr_10k | 35 dB | 36.5 dB | missed (16.7 dB) | 44.2 dB |
-| startup, t_settle at -40 / 125 °C, 3.0 V | 500 µs | 158 / 249 µs | 230 / 292 µs | 132 / 208 µs |
-| iq | 90 µA | 51.5 µA | | |
-| function, settled output over the sim sequence | 1.728 to 1.872 V | 1.786 to 1.809 V | 1.732 to 1.758 V | 1.784 to 1.810 V |
+| vout_accuracy, after trim, -40 to 125 °C, 3.0 to 3.6 V, 0.1 to 20 mA | 1.728 to 1.872 V | 1.746 to 1.819 V | 1.734 to 1.829 V | 1.763 to 1.812 V |
+| vout_accuracy_samples, the same points on 30 mismatch samples (project row) | 1.728 to 1.872 V | 1.739 to 1.827 V | missed (1.725 V, sample 15) | 1.758 to 1.813 V |
+| vout_trimmed, 30 mismatch samples | 1.785 to 1.815 V | 1.798 to 1.803 V | | |
+| trim_spare_low / trim_spare_high, 30 samples (project rows) | 2 codes | 11 / 9 | 7 / 12 | 15 / 4 |
+| phase_margin, 0.1 / 20 mA | 45° | 63.0° / 90.5° | 52.8° / 97.2° | 65.3° / 88.6° |
+| phase_margin_mid, lowest of 0.3, 1 and 3 mA (project row) | 45° | 62.7° | 51.6° | 61.1° |
+| load_step | 80 mV | 52.8 mV | 63.3 mV | 59.7 mV |
+| load_step_temp, at -40 / 125 °C (project row) | 80 mV | 53.1 / 62.6 mV | 63.3 / 66.2 mV | 46.2 / 59.7 mV |
+| psrr_10k | 35 dB | 36.5 dB | missed (16.9 dB) | 44.2 dB |
+| startup, t_settle at -40 / 125 °C, 3.0 V | 500 µs | 158 / 250 µs | 215 / 295 µs | 134 / 213 µs |
+| iq | 90 µA | 53.2 µA | | |
+| function, settled output over the sim sequence | 1.728 to 1.872 V | 1.782 to 1.805 V | 1.734 to 1.759 V | 1.787 to 1.813 V |
 | trim_sequence, code errors | 0 | 0 | 0 | 0 |
-| startup_peak (project row) | 1.872 V | 1.832 V | 1.855 V | 1.803 V |
-| startup_inrush (project row) | 50 mA | 46.1 mA | 31.1 mA | 49.9 mA |
-| reenable_peak / reenable_inrush (project rows) | 1.872 V / 50 mA | 1.815 V / 23.3 mA | 1.809 V / 20.5 mA | 1.796 V / 18.9 mA |
-| reenable_final (project row) | 1.728 to 1.872 V | 1.813 V | 1.786 V | 1.793 V |
-| line_step_peak / line_step_low, 0.1 and 20 mA (project rows) | 1.872 V / 1.728 V | 1.815 V / 1.773 V | 1.846 V / missed (1.706 V) | 1.794 V / 1.754 V |
-| core_fb_balance, drawn core alone (`signoff/core.toml`) | 0.45 to 0.56 V | met on the extracted layout | | |
-| model_agreement, trimmed output from -40 to 125 °C, model against transistors | 5 mV | 0.06 mV | 0.09 mV | 0.11 mV |
-| model_vout, the model's own trimmed output over the vout_accuracy points (project row) | 1.728 to 1.872 V | 1.750 to 1.823 V | 1.732 to 1.827 V | 1.762 to 1.809 V |
+| startup_peak (project row) | 1.872 V | 1.824 V | 1.849 V | 1.806 V |
+| startup_inrush (project row) | 50 mA | 45.9 mA | 30.8 mA | 49.5 mA |
+| reenable_peak / reenable_inrush (project rows) | 1.872 V / 50 mA | 1.806 V / 23.0 mA | 1.800 V / 19.7 mA | 1.788 V / 18.6 mA |
+| reenable_final (project row) | 1.728 to 1.872 V | 1.804 V | 1.776 V | 1.785 V |
+| line_step_peak / line_step_low, 0.1 and 20 mA (project rows) | 1.872 V / 1.728 V | 1.807 V / 1.761 V | 1.837 V / missed (1.699 V) | 1.786 V / 1.745 V |
+| load_step_code, line_step_code, iq_code, reenable_code, the register's code in each deck (project rows) | 16 | 16 | 16 | 16 |
+| core_fb_balance, drawn core alone (`signoff/core.toml`) | 0.45 to 0.56 V | 0.507 V | 0.512 V | 0.488 V |
+| model_agreement, trimmed output from -40 to 125 °C, model against transistors | 5 mV | 0.05 mV | 0.11 mV | 0.14 mV |
+| model_vout, the model's own trimmed output over the vout_accuracy points (project row) | 1.728 to 1.872 V | 1.746 to 1.820 V | 1.734 to 1.829 V | 1.764 to 1.812 V |
 | logic_bench / logic_reset, failed checks / unknown outputs (RTL, Icarus) | 0 / 0 | 0 / 0 | | |
 | logic_setup_slack / logic_hold_slack, routed register, slow and fast Liberty, 5% derate | 0 ns | 48.321 / 0.114 ns | | |
 | logic_route, routing violations | 0 | 0 | | |
-| iq_corners / iq_off_corners, at the corner's own VIN (stretch, no limit) | | 51.5 µA / 4.6 nA | 19.5 µA / 3.7 nA | 170.3 µA / 38.5 nA |
+| iq_corners / iq_off_corners, at the corner's own VIN (stretch, no limit) | | 53.2 µA / 4.8 nA | 43.3 µA / 3.8 nA | 168.0 µA / 38.5 nA |
 
-The trim searches chose codes 9 to 22 over the 30 tt samples (untrimmed mean 1.8007 V, sigma 16.1 mV) and codes 15, 11 and 19 at nominal tt, ss and ff, and code 31 gave at most 1.924 V. The model chose the transistors' code at every corner. The four planted faults (startup_pd_polarity, divider_segment_length, trim_reg_reset_code and, in `signoff/core.toml`, mirror_drain_via) were each caught by their rows, as `doc/design_review.rst` lists. The stretch rows are printed and gate nothing: tc is 154 ppm/°C at tt against 100 ppm/°C, and dropout_2v7 reaches 1.697 V at ss against 1.728 V.
+The trim searches chose codes 11 to 22 over the 30 tt samples (untrimmed mean 1.7991 V, sigma 16.3 mV), 7 to 19 over the ss samples and 15 to 27 over the ff samples, and codes 16, 13 and 21 at nominal tt, ss and ff. Code 31 gave at most 1.939 V on any corner or sample. The model chose the transistors' code at every corner. The four planted faults (startup_pd_polarity, divider_segment_length, trim_reg_reset_code and, in `signoff/core.toml`, mirror_drain_via) were each caught by their rows, as `doc/design_review.rst` lists. The stretch rows are printed and gate nothing: tc is 157 ppm/°C at tt against 100 ppm/°C, and dropout_2v7 reaches 1.691 V at ss against 1.728 V. The skewed device corners sf and fs, run once outside CI, need about code 38.6 and code -1.7 (`doc/crossings.md`), so the 32 codes do not cover them.
 
-The loop budget for each corner is in `doc/design_notes.md`, the runs at the crossings of the specification's ranges in `doc/crossings.md`, and every row that is missed or not built stands in `signoff/pending` with its reason. The drawn core (gustr_ref_amp) is 5893 µm² (`signoff run signoff/core.toml`, figure gustr_ref_amp.area_um2), DRC clean in Magic and the kit's KLayout deck, and LVS clean. A picture is in `doc/ref_amp_layout.png`. CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 16.0 minutes on commit 9fbe8f3, whose run is the one recorded here. The run on commit eaa2712 failed, because two trim register flip-flops flipped in the sim bench at ff under gear integration (design notes), and every transient that holds the register now also runs with trtol=1.
+The loop budget for each corner is in `doc/design_notes.md`, the runs at the crossings of the specification's ranges in `doc/crossings.md`, and every row that is missed or not built stands in `signoff/pending` with its reason. The drawn core (gustr_ref_amp) is 5893 µm² (`signoff run signoff/core.toml`, figure gustr_ref_amp.area_um2), DRC clean in Magic and the kit's KLayout deck, and LVS clean. A picture is in `doc/ref_amp_layout.png`. CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 29.1 minutes on commit 9722f9c, whose run is the one recorded here, of which the 93 trim runs (nominal and 30 samples at each corner) take about 60% of the processor time. The first run on commit 62647f0 failed, because the trim bench could not solve tt sample 4 at 27 °C, 3.6 V, 0.1 mA, and took 31.4 minutes (design notes).
 
 ## Using it
 
@@ -100,7 +105,7 @@ Sign-off needs the `signoff` command, which is not part of this repository. Only
 | `xschem/` | leaf cells, the sources of the circuit |
 | `layout/` | the drawn core: `ref_amp.tcl` (Magic), extraction, LVS and the picture |
 | `spice/gustr.spice` | `gustr_core` and `gustr`, hand-written |
-| `rtl/`, `scripts/` | the trim register, its mapping onto kit cells (Yosys `write_spice`), the datasheet, plot and area scripts |
+| `rtl/`, `scripts/` | the trim register, its mapping onto kit cells (Yosys `write_spice`), the `.ic` lines that hold its state in the decks that start from an operating point (`register_state.tcl`), the datasheet, plot and area scripts |
 | `model/` | the real-number model `gustr_model.sv` and its typical parameters |
 | `flow/` | the trim register's OpenROAD configuration and constraints |
 | `benches/` | ngspice decks, the Tcl command benches (`trim`, `startup`, `sim`, `model`, `logic`, `flow`) and the register's testbenches |

@@ -4,7 +4,7 @@ The locked corners hold each process at one end of the ranges: ss at -40 °C and
 
 ## Configuration
 
-`benches/crossings.toml` is a copy of `signoff/gustr.toml`, with the same benches and rows (line_step included). It includes `signoff/gustr.limits.toml` in the same way and adds seven `[[corner]]` entries beside the locked tt, ss and ff. It is kept out of `signoff/`, so `make signoff` never reads it. `signoff validate benches/crossings.toml` accepted the extra corners and printed "The keys, types and limits are valid. No check was run."
+`benches/crossings.toml` is a copy of `signoff/gustr.toml`, with the same benches and rows (line_step included). It includes `signoff/gustr.limits.toml` in the same way and adds seven `[[corner]]` entries beside the locked tt, ss and ff, and two more for the skewed device corners (see Skewed devices at 27 °C). It is kept out of `signoff/`, so `make signoff` never reads it. `signoff validate benches/crossings.toml` accepted the extra corners and printed "The keys, types and limits are valid. No check was run."
 
 | Crossing | Process | VIN | Temperature | res, cap |
 |---|---|---|---|---|
@@ -134,7 +134,7 @@ Every start-up point meets its rows. The smallest margin is the inrush of ff wit
 
 ### Trim register at the reset code
 
-The register is reset only while READY is low. A deck that starts from an operating point with READY high leaves the state of each flip-flop to the solver, and the iq deck runs at the default reltol, at which the set flip-flop of bit 4 lost its bit in the re-enable deck at ss. In two runs T4 ended low, so the register held code 0 instead of 16:
+The decks described here have since been changed: the load_step, line_step and iq decks now hold the register at 10000 while their operating point is solved, and each prints the code it ran at as a row. At the time of these runs the register was reset only while READY was low. A deck that starts from an operating point with READY high leaves the state of each flip-flop to the solver, and the iq deck runs at the default reltol, at which the set flip-flop of bit 4 lost its bit in the re-enable deck at ss. In two runs T4 ended low, so the register held code 0 instead of 16:
 
 | Run | Where | READY | T4 | T0 to T3 | VOUT |
 |---|---|---|---|---|---|
@@ -209,3 +209,24 @@ Every crossing meets phase_margin, load_step, startup, startup_peak, startup_inr
 | ff_passive_high_hot | psrr_10k 34.97 dB. Iq 157.8 µA against the typical-only 90 µA. vout_accuracy not measured, as ff_passive_high_cold. |
 
 The stretch rows, which gate nothing, miss tc at ss with high passives (219.1 ppm/°C) and ss with low passives (200.9 ppm/°C), and dropout_2v7 at the same two (1.697 V and 1.676 V, both at -40 °C).
+
+## Skewed devices at 27 °C
+
+Two corners pair the kit's sf and fs device corners with nominal resistors and capacitors, at 27 °C and 3.3 V, the conditions of the trim. signoff writes their headers from the tt header, with `parameters_fet_sf.spice` and `corners/sf.spice` (or fs) in place of the tt files. The trim bench was run once at each on commit 62647f0, outside CI:
+
+```
+signoff sim benches/crossings.toml trim --corner sf --samples 0 -j 1 --out /tmp/crossings3/sf_trim
+signoff sim benches/crossings.toml trim --corner fs --samples 0 -j 1 --out /tmp/crossings3/fs_trim
+```
+
+| Corner | Code 0 | Code 16 (untrimmed) | Code 31 | LSB, mean | Code needed | Code chosen | Trimmed output | vout_accuracy points |
+|---|---|---|---|---|---|---|---|---|
+| tt (for reference) | | 1.7980 V | 1.8821 V | | | 16 | 1.7980 V | 1.746 to 1.820 V |
+| sf | 1.6063 V | 1.6852 V | 1.7639 V | 5.09 mV | 38.6 | 31 | 1.7639 V | 1.683 to 1.772 V |
+| fs | 1.8124 V | 1.9013 V | 1.9902 V | 5.74 mV | -1.7 | 0 | 1.8124 V | 1.740 to 1.849 V |
+
+The code needed is 16 plus the distance of the untrimmed output from 1.800 V over the mean LSB. Neither corner is covered with codes to spare. At sf even code 31 leaves the output 36 mV below 1.800 V, `gustr::trim` rejects the part ("no code trims this part within 1.785 to 1.815 V"), and the accuracy points fall to 1.683 V at 125 °C. At fs code 0 trims the part within the ±15 mV window, with no code to spare, and code 31 reaches 1.9902 V V, above the 1.95 V that the domain's 1.8 V devices take while a tester measures every code.
+
+The kit's corner files shift the threshold of the g5v0d10v5 NMOS by +20 mV at ss, -20 mV at ff, -45 mV at sf and +45 mV at fs, and that of the g5v0d10v5 PMOS by -40, +40, -80 and +80 mV, while the native's model has no corner shift of its threshold. A fit of the four code-16 outputs at 27 °C (this table, and 1.8176 V at ss and 1.7743 V at ff from the nominal runs of `signoff sim signoff/gustr.toml trim --corner ss` and `--corner ff` on the same netlists) gives about 1.8 mV of output per mV of the NMOS shift, through FB, and about 0.35 mV per mV of the PMOS shift, through the loop's standing level at N3. At ss and ff the two terms have opposite signs and partly cancel (+19.6 and -23.7 mV from tt), while at sf and fs they add (-112.8 and +103.3 mV). The fit ignores the passives, which also differ at ss and ff, so it is an estimate.
+
+Covering both corners with two codes to spare would take about 10 codes beyond code 31 for sf and 4 below code 0 for fs at the present step, or a step near 9 mV, which would put code 31 of the highest tt sample (1.835 V untrimmed) near 1.97 V, above 1.95 V. The pending list keeps both corners.

@@ -5,8 +5,8 @@ GUSTR is a trimmed 1.8 V linear regulator hard macro on SKY130 for an always-on 
 
 Every figure below comes from one of two recorded sign-off runs, and says which:
 
-- the gustr run, `signoff run signoff/gustr.toml` on the circuit of commit 9fbe8f3 (2026-12-25), which simulates the whole regulator with gustr_ref_amp as its extracted layout and every other cell as its schematic (schematic with the extracted core)
-- the core run, `signoff run signoff/core.toml` on the circuit of commit 9fbe8f3 (2026-12-25), which checks and simulates the extracted layout of gustr_ref_amp alone (extracted layout)
+- the gustr run, `signoff run signoff/gustr.toml` on the circuit of commit 9722f9c (2026-12-25), which simulates the whole regulator with gustr_ref_amp as its extracted layout and every other cell as its schematic (schematic with the extracted core)
+- the core run, `signoff run signoff/core.toml` on the circuit of commit 9722f9c (2026-12-25), which checks and simulates the extracted layout of gustr_ref_amp alone (extracted layout)
 
 Rows of the real-number model are marked model. The copies of both runs are in `doc/runs`.
 
@@ -42,95 +42,102 @@ Each corner runs at its own supply and temperature:
 
 ## Results
 
-Every row of both recorded runs is listed below, with the worst value at each corner and its margin to the limit (a negative margin is a miss). Where a row sets its own points (both loads, both temperature ends, both supplies, or the mismatch samples at tt), the worst of them is given. A blank cell is a corner at which the row is not run. Stretch rows are printed and gate nothing. Rows of the gustr run on 9fbe8f3 come from the schematic with the extracted core (gustr_ref_amp as its extracted Magic layout, every other cell as its schematic), and the row of the core run on 9fbe8f3 from the extracted layout of gustr_ref_amp alone.
+Every row of both recorded runs is listed below, with the worst value at each corner and its margin to the limit (a negative margin is a miss). Where a row sets its own points (both loads, both temperature ends, both supplies, or the mismatch samples), the worst of them is given. A blank cell is a corner at which the row is not run. Stretch rows are printed and gate nothing. Rows of the gustr run on 9722f9c come from the schematic with the extracted core (gustr_ref_amp as its extracted Magic layout, every other cell as its schematic), and the row of the core run on 9722f9c from the extracted layout of gustr_ref_amp alone.
 
 | Row | Condition | Limit | tt, 27 °C, 3.3 V | ss, -40 °C, 3.0 V | ff, 125 °C, 3.6 V | Status | From |
 |---|---|---|---|---|---|---|---|
-| `vout_trimmed` | Output at typical, 27 C, 3.3 V, 1 mA, after trim, on every mismatch sample | 1.785 to 1.815 V | 1.8029 V (+12.1 mV) |  |  | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `vout_untrimmed` | Output before trim at typical, 27 C, 3.3 V, 1 mA: spread over mismatch | no limit | 1.7525 to 1.8489 V |  |  | measured (stretch) | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `vout_accuracy` | Output from -40 to 125 C, 3.0 to 3.6 V, 0.1 to 20 mA, after the corner's own 27 C trim, extracted core | 1.728 to 1.872 V | 1.7494 V (+21.4 mV) | 1.7317 V (+3.7 mV) | 1.7612 V (+33.2 mV) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `phase_margin` | Loop phase margin at 0.1 mA and 20 mA | at least 45° | 63.1° (+18.1°) | 53.0° (+8.0°) | 65.6° (+20.6°) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `load_step` | Output deviation for a 0.1 to 20 mA load step in 1 us, both edges | at most 80 mV | 53.5 mV (+26.5 mV) | 64.1 mV (+15.9 mV) | 60.6 mV (+19.4 mV) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `psrr_10k` | Ripple rejection at 10 kHz and 20 mA | at least 35 dB | 36.5 dB (+1.5 dB) | 16.7 dB (-18.3 dB), missed | 44.2 dB (+9.2 dB) | missed | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `startup` | Input ramp 0 to 3.0 V in 10 us at 1 mA: time to stay within 2% of the final output | at most 500 µs | 249 µs (+251 µs) | 292 µs (+208 µs) | 208 µs (+292 µs) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `iq` | Quiescent current at typical, 3.3 V, no load | at most 90 µA | 51.5 µA (+38.5 µA) |  |  | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `tc` | Trimmed temperature coefficient at typical, box method, -40 to 125 C | at most 100 ppm/°C | 154 ppm/°C (-54 ppm/°C), missed |  |  | missed (stretch) | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `dropout_2v7` | Output at 2.7 V input and 20 mA, -40 to 125 C, after trim | 1.728 to 1.872 V | 1.7429 V (+14.9 mV) | 1.6967 V (-31.3 mV), missed | 1.7564 V (+28.4 mV) | missed (stretch) | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `function_typical` | Whole regulator in transient at typical: output at every settled load level | 1.728 to 1.872 V | 1.7856 V (+57.6 mV) |  |  | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `function` | Whole regulator in transient at every corner: output at every settled load level | 1.728 to 1.872 V | 1.7856 V (+57.6 mV) | 1.7325 V (+4.5 mV) | 1.7836 V (+55.6 mV) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `model_agreement` | Trimmed output against temperature, model against transistors | at most 5 mV | 0.1 mV (+4.9 mV) | 0.1 mV (+4.9 mV) | 0.1 mV (+4.9 mV) | met | model, gustr run on 9fbe8f3 |
-| `logic_bench` | Self-checking bench of the trim register around the model: failed checks | at most 0 | 0 (+0) |  |  | met | RTL simulation, gustr run on 9fbe8f3 |
-| `logic_reset` | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 (+0) |  |  | met | RTL simulation, gustr run on 9fbe8f3 |
-| `logic_setup_slack` | Worst setup slack of the routed trim register, slow and fast Liberty, 5% derate | at least 0 ns | 48.321 ns (+48.321 ns) |  |  | met | routed trim register, gustr run on 9fbe8f3 |
-| `logic_hold_slack` | Worst hold slack of the routed trim register, slow and fast Liberty, 5% derate | at least 0 ns | 0.114 ns (+0.114 ns) |  |  | met | routed trim register, gustr run on 9fbe8f3 |
-| `logic_route` | Routing violations of the trim register | at most 0 | 0 (+0) |  |  | met | routed trim register, gustr run on 9fbe8f3 |
-| `trim_spare_low` | Trim codes left below the chosen code, 27 C, 3.3 V, 1 mA | at least 2 | 9 (+7) |  |  | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `trim_spare_high` | Trim codes left above the chosen code, 27 C, 3.3 V, 1 mA | at least 2 | 9 (+7) |  |  | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `startup_peak` | Output peak over the start-up run, 0 to VIN in 10 us at 1 mA | at most 1.872 V | 1.8316 V (+40.4 mV) | 1.8549 V (+17.1 mV) | 1.8027 V (+69.3 mV) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `startup_inrush` | Input current peak over the start-up run, 0 to VIN in 10 us at 1 mA | at most 50 mA | 46.1 mA (+3.9 mA) | 31.1 mA (+18.9 mA) | 49.9 mA (+0.1 mA) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `reenable_peak` | Output peak after EN rises with VOUT still at 1.5 V, 0.1 mA | at most 1.872 V | 1.8150 V (+57.0 mV) | 1.8094 V (+62.6 mV) | 1.7962 V (+75.8 mV) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `reenable_inrush` | Input current peak after EN rises with VOUT still at 1.5 V, 0.1 mA | at most 50 mA | 23.3 mA (+26.7 mA) | 20.5 mA (+29.5 mA) | 18.9 mA (+31.1 mA) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `reenable_final` | Output 450 to 500 us after EN rises with VOUT still at 1.5 V, 0.1 mA: back inside the 4% band | 1.728 to 1.872 V | 1.8127 V (+59.3 mV) | 1.7855 V (+57.5 mV) | 1.7934 V (+65.4 mV) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `line_step_peak` | Highest output over a 3.6 to 3.0 V input step in 1 us and back, at 0.1 and 20 mA | at most 1.872 V | 1.8151 V (+56.9 mV) | 1.8459 V (+26.1 mV) | 1.7935 V (+78.5 mV) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `line_step_low` | Lowest output over a 3.6 to 3.0 V input step in 1 us and back, at 0.1 and 20 mA | at least 1.728 V | 1.7730 V (+45.0 mV) | 1.7063 V (-21.7 mV), missed | 1.7540 V (+26.0 mV) | missed | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `trim_sequence` | Codes held by the trim register differ from the expected ones at any step of the sim sequence | at most 0 | 0 (+0) | 0 (+0) | 0 (+0) | met | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `iq_corners` | Quiescent current at the corner's VIN, no load, every corner | no limit | 51.5 µA | 19.5 µA | 170.3 µA | measured (stretch) | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `iq_off_corners` | Input current with EN low, every corner | no limit | 4.6 nA | 3.7 nA | 38.5 nA | measured (stretch) | schematic with the extracted core, gustr run on 9fbe8f3 |
-| `model_vout` | Model output from -40 to 125 C, 3.0 to 3.6 V, 0.1 to 20 mA, after the model's own 27 C trim | 1.728 to 1.872 V | 1.7496 V (+21.6 mV) | 1.7317 V (+3.7 mV) | 1.7616 V (+33.6 mV) | met | model, gustr run on 9fbe8f3 |
-| `core_fb_balance` | FB at which N2 equals N2R, gustr_ref_amp alone, extracted | 0.45 to 0.56 V | 0.5074 V (+52.6 mV) | 0.5119 V (+48.1 mV) | 0.4880 V (+38.0 mV) | met | extracted layout, core run on 9fbe8f3 |
+| `vout_trimmed` | Output at typical, 27 C, 3.3 V, 1 mA, after trim, on every mismatch sample | 1.785 to 1.815 V | 1.8026 V (+12.4 mV) |  |  | met | schematic with the extracted core, gustr run on 9722f9c |
+| `vout_untrimmed` | Output before trim at typical, 27 C, 3.3 V, 1 mA: spread over mismatch | no limit | 1.7493 to 1.8490 V |  |  | measured (stretch) | schematic with the extracted core, gustr run on 9722f9c |
+| `vout_accuracy` | Output from -40 to 125 C, 3.0 to 3.6 V, 0.1 to 20 mA, after the corner's own 27 C trim, extracted core | 1.728 to 1.872 V | 1.7458 V (+17.8 mV) | 1.7335 V (+5.5 mV) | 1.7635 V (+35.5 mV) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `phase_margin` | Loop phase margin at 0.1 mA and 20 mA | at least 45° | 63.0° (+18.0°) | 52.8° (+7.8°) | 65.3° (+20.3°) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `load_step` | Output deviation for a 0.1 to 20 mA load step in 1 us, both edges | at most 80 mV | 52.8 mV (+27.2 mV) | 63.3 mV (+16.7 mV) | 59.7 mV (+20.3 mV) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `psrr_10k` | Ripple rejection at 10 kHz and 20 mA | at least 35 dB | 36.5 dB (+1.5 dB) | 16.9 dB (-18.1 dB), missed | 44.2 dB (+9.2 dB) | missed | schematic with the extracted core, gustr run on 9722f9c |
+| `startup` | Input ramp 0 to 3.0 V in 10 us at 1 mA: time to stay within 2% of the final output | at most 500 µs | 250 µs (+250 µs) | 295 µs (+205 µs) | 213 µs (+287 µs) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `iq` | Quiescent current at typical, 3.3 V, no load | at most 90 µA | 53.2 µA (+36.8 µA) |  |  | met | schematic with the extracted core, gustr run on 9722f9c |
+| `tc` | Trimmed temperature coefficient at typical, box method, -40 to 125 C | at most 100 ppm/°C | 157 ppm/°C (-57 ppm/°C), missed |  |  | missed (stretch) | schematic with the extracted core, gustr run on 9722f9c |
+| `dropout_2v7` | Output at 2.7 V input and 20 mA, -40 to 125 C, after trim | 1.728 to 1.872 V | 1.7390 V (+11.0 mV) | 1.6911 V (-36.9 mV), missed | 1.7586 V (+30.6 mV) | missed (stretch) | schematic with the extracted core, gustr run on 9722f9c |
+| `function_typical` | Whole regulator in transient at typical: output at every settled load level | 1.728 to 1.872 V | 1.7822 V (+54.2 mV) |  |  | met | schematic with the extracted core, gustr run on 9722f9c |
+| `function` | Whole regulator in transient at every corner: output at every settled load level | 1.728 to 1.872 V | 1.7822 V (+54.2 mV) | 1.7343 V (+6.3 mV) | 1.7865 V (+58.5 mV) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `model_agreement` | Trimmed output against temperature, model against transistors | at most 5 mV | 0.1 mV (+4.9 mV) | 0.1 mV (+4.9 mV) | 0.1 mV (+4.9 mV) | met | model, gustr run on 9722f9c |
+| `logic_bench` | Self-checking bench of the trim register around the model: failed checks | at most 0 | 0 (+0) |  |  | met | RTL simulation, gustr run on 9722f9c |
+| `logic_reset` | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 (+0) |  |  | met | RTL simulation, gustr run on 9722f9c |
+| `logic_setup_slack` | Worst setup slack of the routed trim register, slow and fast Liberty, 5% derate | at least 0 ns | 48.321 ns (+48.321 ns) |  |  | met | routed trim register, gustr run on 9722f9c |
+| `logic_hold_slack` | Worst hold slack of the routed trim register, slow and fast Liberty, 5% derate | at least 0 ns | 0.114 ns (+0.114 ns) |  |  | met | routed trim register, gustr run on 9722f9c |
+| `logic_route` | Routing violations of the trim register | at most 0 | 0 (+0) |  |  | met | routed trim register, gustr run on 9722f9c |
+| `trim_spare_low` | Trim codes left below the chosen code, 27 C, 3.3 V, 1 mA | at least 2 | 11 (+9) | 7 (+5) | 15 (+13) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `trim_spare_high` | Trim codes left above the chosen code, 27 C, 3.3 V, 1 mA | at least 2 | 9 (+7) | 12 (+10) | 4 (+2) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `vout_accuracy_samples` | Output from -40 to 125 C, 3.0 to 3.6 V, 0.1 to 20 mA, after each sample's own 27 C trim, 30 mismatch samples | 1.728 to 1.872 V | 1.7385 V (+10.5 mV) | 1.7247 V (-3.3 mV), missed | 1.7576 V (+29.6 mV) | missed | schematic with the extracted core, gustr run on 9722f9c |
+| `phase_margin_mid` | Loop phase margin at 0.3, 1 and 3 mA | at least 45° | 62.7° (+17.7°) | 51.6° (+6.6°) | 61.1° (+16.1°) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `load_step_temp` | Output deviation for a 0.1 to 20 mA load step in 1 us, both edges, at both temperature ends | at most 80 mV | 62.6 mV (+17.4 mV) | 66.2 mV (+13.8 mV) | 59.7 mV (+20.3 mV) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `load_step_code` | Trim code held by the register before the first load edge | 16 to 16 | 16 (+0) | 16 (+0) | 16 (+0) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `startup_peak` | Output peak over the start-up run, 0 to VIN in 10 us at 1 mA | at most 1.872 V | 1.8241 V (+47.9 mV) | 1.8488 V (+23.2 mV) | 1.8061 V (+65.9 mV) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `startup_inrush` | Input current peak over the start-up run, 0 to VIN in 10 us at 1 mA | at most 50 mA | 45.9 mA (+4.1 mA) | 30.8 mA (+19.2 mA) | 49.5 mA (+0.5 mA) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `iq_code` | Trim code held by the register over the quiescent-current window | 16 to 16 | 16 (+0) | 16 (+0) | 16 (+0) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `reenable_peak` | Output peak after EN rises with VOUT still at 1.5 V, 0.1 mA | at most 1.872 V | 1.8062 V (+65.8 mV) | 1.7998 V (+72.2 mV) | 1.7882 V (+83.8 mV) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `reenable_inrush` | Input current peak after EN rises with VOUT still at 1.5 V, 0.1 mA | at most 50 mA | 23.0 mA (+27.0 mA) | 19.7 mA (+30.3 mA) | 18.6 mA (+31.4 mA) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `reenable_code` | Trim code held by the register 450 to 500 us after EN rises: the reset code, as no load was sent | 16 to 16 | 16 (+0) | 16 (+0) | 16 (+0) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `reenable_final` | Output 450 to 500 us after EN rises with VOUT still at 1.5 V, 0.1 mA: back inside the 4% band | 1.728 to 1.872 V | 1.8040 V (+68.0 mV) | 1.7761 V (+48.1 mV) | 1.7854 V (+57.4 mV) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `line_step_peak` | Highest output over a 3.6 to 3.0 V input step in 1 us and back, at 0.1 and 20 mA | at most 1.872 V | 1.8073 V (+64.7 mV) | 1.8375 V (+34.5 mV) | 1.7855 V (+86.5 mV) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `line_step_code` | Trim code held by the register before the first input edge, at 0.1 and 20 mA | 16 to 16 | 16 (+0) | 16 (+0) | 16 (+0) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `line_step_low` | Lowest output over a 3.6 to 3.0 V input step in 1 us and back, at 0.1 and 20 mA | at least 1.728 V | 1.7608 V (+32.8 mV) | 1.6991 V (-28.9 mV), missed | 1.7445 V (+16.5 mV) | missed | schematic with the extracted core, gustr run on 9722f9c |
+| `trim_sequence` | Codes held by the trim register differ from the expected ones at any step of the sim sequence | at most 0 | 0 (+0) | 0 (+0) | 0 (+0) | met | schematic with the extracted core, gustr run on 9722f9c |
+| `iq_corners` | Quiescent current at the corner's VIN, no load, every corner | no limit | 53.2 µA | 43.3 µA | 168.0 µA | measured (stretch) | schematic with the extracted core, gustr run on 9722f9c |
+| `iq_off_corners` | Input current with EN low, every corner | no limit | 4.8 nA | 3.8 nA | 38.5 nA | measured (stretch) | schematic with the extracted core, gustr run on 9722f9c |
+| `model_vout` | Model output from -40 to 125 C, 3.0 to 3.6 V, 0.1 to 20 mA, after the model's own 27 C trim | 1.728 to 1.872 V | 1.7461 V (+18.1 mV) | 1.7337 V (+5.7 mV) | 1.7640 V (+36.0 mV) | met | model, gustr run on 9722f9c |
+| `core_fb_balance` | FB at which N2 equals N2R, gustr_ref_amp alone, extracted | 0.45 to 0.56 V | 0.5074 V (+52.6 mV) | 0.5119 V (+48.1 mV) | 0.4880 V (+38.0 mV) | met | extracted layout, core run on 9722f9c |
 
-Missed binding rows: `psrr_10k` (ss) and `line_step_low` (ss).
+Missed rows: `psrr_10k` (ss), `vout_accuracy_samples` (ss) and `line_step_low` (ss).
 Each stands in `signoff/pending` with its reason.
 Missed stretch rows: `tc` (tt) and `dropout_2v7` (ss).
 
 ## Accuracy and trim
 
-Before trim, the 30 mismatch samples at tt, 27 °C, 3.3 V and 1 mA spread from 1.7525 V to 1.8489 V (mean ± 3σ, `vout_untrimmed`). After the trim search every sample lies between 1.7973 V and 1.8029 V (`vout_trimmed`). The searches chose codes 9 to 22 over the samples, and codes 15, 11 and 19 at nominal tt, ss and ff. At least 9 codes remained below the chosen code and 9 above it on every sample (`trim_spare_low`, `trim_spare_high`). The largest step between neighbouring codes was 6.5 mV and code 31 gave at most 1.9243 V on any corner or sample (gustr run on 9fbe8f3, schematic with the extracted core).
+Before trim, the 30 mismatch samples at tt, 27 °C, 3.3 V and 1 mA spread from 1.7493 V to 1.8490 V (mean ± 3σ, `vout_untrimmed`). After the trim search every sample lies between 1.7975 V and 1.8026 V (`vout_trimmed`). The searches chose codes 11 to 22 at tt, 7 to 19 at ss and 15 to 27 at ff over the samples of each corner, and codes 16, 13 and 21 at nominal tt, ss and ff. At least 7 codes remained below the chosen code and 4 above it on every sample (`trim_spare_low`, `trim_spare_high`). The largest step between neighbouring codes was 6.5 mV and code 31 gave at most 1.9385 V on any corner or sample (gustr run on 9722f9c, schematic with the extracted core). After each sample's own trim, the accuracy points from -40 to 125 °C, 3.0 to 3.6 V and 0.1 to 20 mA lie between 1.7385 V to 1.8271 V at tt, 1.7247 V to 1.8359 V at ss and 1.7576 V to 1.8131 V at ff (`vout_accuracy_samples`).
 
 ![Trimmed VOUT against temperature, transistors and model, tt, ss, ff](plots/vout_temp.png)
 
-*Trimmed VOUT against temperature, transistors and model, tt, ss, ff, from `signoff run signoff/gustr.toml` on commit 9fbe8f3 (2026-12-25, model and schematic with the extracted core).*
+*Trimmed VOUT against temperature, transistors and model, tt, ss, ff, from `signoff run signoff/gustr.toml` on commit 9722f9c (2026-12-25, model and schematic with the extracted core).*
 
 ## Supply current
 
-The quiescent current at tt, 3.3 V and no load is 51.5 µA against at most 90 µA (`iq`, gustr run on 9fbe8f3, schematic with the extracted core). The table gives the quiescent current and the current with EN low at every corner's own supply and temperature (stretch rows `iq_corners` and `iq_off_corners`).
+The quiescent current at tt, 3.3 V and no load is 53.2 µA against at most 90 µA (`iq`, gustr run on 9722f9c, schematic with the extracted core). The table gives the quiescent current and the current with EN low at every corner's own supply and temperature (stretch rows `iq_corners` and `iq_off_corners`).
 
 | Corner | Quiescent, no load | EN low |
 |---|---|---|
-| tt, 27 °C, 3.3 V | 51.5 µA | 4.6 nA |
-| ss, -40 °C, 3.0 V | 19.5 µA | 3.7 nA |
-| ff, 125 °C, 3.6 V | 170.3 µA | 38.5 nA |
+| tt, 27 °C, 3.3 V | 53.2 µA | 4.8 nA |
+| ss, -40 °C, 3.0 V | 43.3 µA | 3.8 nA |
+| ff, 125 °C, 3.6 V | 168.0 µA | 38.5 nA |
 
 ## Start-up and inrush
 
-VIN ramps from 0 V in 10 µs at 1 mA with EN tied to VIN, and the corner's code is loaded at the latest TRIM_LD edge, 200 µs after READY rises. The settling time is counted to 2% of the final output and is run at 3.0 V. The peaks cover the whole run (gustr run on 9fbe8f3, schematic with the extracted core).
+VIN ramps from 0 V in 10 µs at 1 mA with EN tied to VIN, and the corner's code is loaded at the latest TRIM_LD edge, 200 µs after READY rises. The settling time is counted to 2% of the final output and is run at 3.0 V. The peaks cover the whole run (gustr run on 9722f9c, schematic with the extracted core).
 
 | Corner | Temperature | VIN | Settling time | VOUT peak | Input current peak |
 |---|---|---|---|---|---|
-| tt | -40 °C | 3.0 V | 158 µs | 1.7880 V | 45.7 mA |
-| tt | -40 °C | 3.6 V |  | 1.7873 V | 46.1 mA |
-| tt | 125 °C | 3.0 V | 249 µs | 1.8306 V | 16.9 mA |
-| tt | 125 °C | 3.6 V |  | 1.8316 V | 20.2 mA |
-| ss | -40 °C | 3.0 V | 230 µs | 1.8001 V | 23.3 mA |
-| ss | -40 °C | 3.6 V |  | 1.7976 V | 31.1 mA |
-| ss | 125 °C | 3.0 V | 292 µs | 1.8538 V | 16.4 mA |
-| ss | 125 °C | 3.6 V |  | 1.8549 V | 19.9 mA |
-| ff | -40 °C | 3.0 V | 132 µs | 1.7780 V | 49.8 mA |
-| ff | -40 °C | 3.6 V |  | 1.7839 V | 49.9 mA |
-| ff | 125 °C | 3.0 V | 208 µs | 1.8006 V | 18.2 mA |
-| ff | 125 °C | 3.6 V |  | 1.8027 V | 21.7 mA |
+| tt | -40 °C | 3.0 V | 158 µs | 1.7791 V | 45.4 mA |
+| tt | -40 °C | 3.6 V |  | 1.7796 V | 45.9 mA |
+| tt | 125 °C | 3.0 V | 250 µs | 1.8232 V | 16.7 mA |
+| tt | 125 °C | 3.6 V |  | 1.8241 V | 20.0 mA |
+| ss | -40 °C | 3.0 V | 215 µs | 1.7909 V | 23.2 mA |
+| ss | -40 °C | 3.6 V |  | 1.7886 V | 30.8 mA |
+| ss | 125 °C | 3.0 V | 295 µs | 1.8477 V | 16.2 mA |
+| ss | 125 °C | 3.6 V |  | 1.8488 V | 19.8 mA |
+| ff | -40 °C | 3.0 V | 134 µs | 1.7808 V | 49.4 mA |
+| ff | -40 °C | 3.6 V |  | 1.7868 V | 49.5 mA |
+| ff | 125 °C | 3.0 V | 213 µs | 1.8040 V | 18.0 mA |
+| ff | 125 °C | 3.6 V |  | 1.8061 V | 21.5 mA |
 
-When EN rises again with VOUT still part-charged (1.5 V, 0.1 mA), the soft start acts again. The table gives the peaks and the output 450 to 500 µs after EN rises (gustr run on 9fbe8f3, schematic with the extracted core).
+When EN rises again with VOUT still part-charged (1.5 V, 0.1 mA), the soft start acts again. The table gives the peaks and the output 450 to 500 µs after EN rises (gustr run on 9722f9c, schematic with the extracted core).
 
 | Corner | VOUT peak | Input current peak | Output after 450 µs |
 |---|---|---|---|
-| tt, 27 °C, 3.3 V | 1.8150 V | 23.3 mA | 1.8127 V |
-| ss, -40 °C, 3.0 V | 1.8094 V | 20.5 mA | 1.7855 V |
-| ff, 125 °C, 3.6 V | 1.7962 V | 18.9 mA | 1.7934 V |
+| tt, 27 °C, 3.3 V | 1.8062 V | 23.0 mA | 1.8040 V |
+| ss, -40 °C, 3.0 V | 1.7998 V | 19.7 mA | 1.7761 V |
+| ff, 125 °C, 3.6 V | 1.7882 V | 18.6 mA | 1.7854 V |
 
 ![Start-up on a 0 to 3.0 V input ramp in 10 µs at 1 mA, tt, 125 °C](plots/startup.png)
 
-*Start-up on a 0 to 3.0 V input ramp in 10 µs at 1 mA, tt, 125 °C, from `signoff run signoff/gustr.toml` on commit 9fbe8f3 (2026-12-25, schematic with the extracted core).*
+*Start-up on a 0 to 3.0 V input ramp in 10 µs at 1 mA, tt, 125 °C, from `signoff run signoff/gustr.toml` on commit 9722f9c (2026-12-25, schematic with the extracted core).*
 
 ## Loop, load step and ripple rejection
 
@@ -138,38 +145,38 @@ The loop is broken at N3, where the slow and fast paths meet, and its gain is ta
 
 ![Loop gain and phase at 0.1 and 20 mA, tt, ss, ff](plots/loop.png)
 
-*Loop gain and phase at 0.1 and 20 mA, tt, ss, ff, from `signoff run signoff/gustr.toml` on commit 9fbe8f3 (2026-12-25, schematic with the extracted core).*
+*Loop gain and phase at 0.1 and 20 mA, tt, ss, ff, from `signoff run signoff/gustr.toml` on commit 9722f9c (2026-12-25, schematic with the extracted core).*
 
 ![VOUT through a 0.1 to 20 mA load step in 1 µs and back, tt, ss, ff](plots/load_step.png)
 
-*VOUT through a 0.1 to 20 mA load step in 1 µs and back, tt, ss, ff, from `signoff run signoff/gustr.toml` on commit 9fbe8f3 (2026-12-25, schematic with the extracted core).*
+*VOUT through a 0.1 to 20 mA load step in 1 µs and back, tt, ss, ff, from `signoff run signoff/gustr.toml` on commit 9722f9c (2026-12-25, schematic with the extracted core).*
 
 ![Ripple rejection from VIN to VOUT at 20 mA, tt, ss, ff](plots/psrr.png)
 
-*Ripple rejection from VIN to VOUT at 20 mA, tt, ss, ff, from `signoff run signoff/gustr.toml` on commit 9fbe8f3 (2026-12-25, schematic with the extracted core).*
+*Ripple rejection from VIN to VOUT at 20 mA, tt, ss, ff, from `signoff run signoff/gustr.toml` on commit 9722f9c (2026-12-25, schematic with the extracted core).*
 
 ## Area
 
-The drawn core, gustr_ref_amp, measures 5892.9 µm² (figure `gustr_ref_amp.area_um2`, core run on 9fbe8f3). On its extracted layout alone, FB balances N2 against N2R at 0.5074 V at tt, 0.5119 V at ss and 0.4880 V at ff (`core_fb_balance`, extracted layout).
+The drawn core, gustr_ref_amp, measures 5892.9 µm² (figure `gustr_ref_amp.area_um2`, core run on 9722f9c). On its extracted layout alone, FB balances N2 against N2R at 0.5074 V at tt, 0.5119 V at ss and 0.4880 V at ff (`core_fb_balance`, extracted layout).
 
-| Check of the drawn core, core run on 9fbe8f3 | Result | Status |
+| Check of the drawn core, core run on 9722f9c | Result | Status |
 |---|---|---|
 | DRC, Magic and the kit's KLayout deck | no violation | pass |
-| LVS, netgen | 30 devices and 7 ports match | pass |
+| LVS, netgen | 169 devices and 7 ports match | pass |
 
-The rest of the macro is not drawn yet. Its area is an estimate from the device areas of the leaf netlists and the mapped trim register at commit 9fbe8f3, each class of device multiplied by the layout factor below, and comes to about 63900 µm² for the whole macro. The estimate leaves out the wiring between blocks and the pins (`scripts/area_estimate.py`). The transistor factor comes from a core of short, matched devices in guard rings, so it probably overstates the long devices of gustr_gain and the regular pass device.
+The rest of the macro is not drawn yet. Its area is an estimate from the device areas of the leaf netlists and the mapped trim register at commit 9722f9c, each class of device multiplied by the layout factor below, and comes to about 63900 µm² for the whole macro. The estimate leaves out the wiring between blocks and the pins (`scripts/area_estimate.py`). The transistor factor comes from a core of short, matched devices in guard rings, so it probably overstates the long devices of gustr_gain and the regular pass device.
 
 | Cell | Devices (class: count, W × L) | Area |
 |---|---|---|
-| gustr_ref_amp | transistors: 29, 1070 µm²; resistors: 1, 42 µm² | 5893 µm² (drawn) |
-| gustr_gain | transistors: 69, 5600 µm²; resistors: 4, 591 µm²; MIM capacitors: 2, 2048 µm² | 34052 µm² (estimate) |
+| gustr_ref_amp | transistors: 163, 1070 µm²; resistors: 6, 42 µm² | 5893 µm² (drawn) |
+| gustr_gain | transistors: 107, 5600 µm²; resistors: 4, 591 µm²; MIM capacitors: 2, 2048 µm² | 34052 µm² (estimate) |
 | gustr_bias | transistors: 13, 42 µm²; resistors: 10, 354 µm²; MIM capacitors: 1, 100 µm² | 1277 µm² (estimate) |
-| gustr_buffer | transistors: 21, 110 µm² | 594 µm² (estimate) |
-| gustr_pass | transistors: 4, 1200 µm² | 6484 µm² (estimate) |
-| gustr_divider | transistors: 12, 62 µm²; resistors: 90, 2149 µm²; MIM capacitors: 2, 5707 µm² | 11926 µm² (estimate) |
-| gustr_startup | transistors: 59, 232 µm²; resistors: 2, 38 µm²; MIM capacitors: 2, 1864 µm² | 3390 µm² (estimate) |
+| gustr_buffer | transistors: 26, 110 µm² | 594 µm² (estimate) |
+| gustr_pass | transistors: 60, 1200 µm² | 6484 µm² (estimate) |
+| gustr_divider | transistors: 47, 62 µm²; resistors: 90, 2146 µm²; MIM capacitors: 2, 5707 µm² | 11919 µm² (estimate) |
+| gustr_startup | transistors: 62, 232 µm²; resistors: 2, 38 µm²; MIM capacitors: 2, 1864 µm² | 3390 µm² (estimate) |
 | gustr_trim_reg | standard cells: 5, 126 µm² | 316 µm² (estimate) |
-| gustr, whole macro | | 63931 µm² (estimate) |
+| gustr, whole macro | | 63924 µm² (estimate) |
 
 | Class | Factor | Source |
 |---|---|---|
@@ -180,7 +187,7 @@ The rest of the macro is not drawn yet. Its area is an estimate from the device 
 
 ![gustr_ref_amp as drawn, 123.8 by 47.6 µm, wells, diffusion, poly and metal 1 to 3 shown](plots/layout.png)
 
-*gustr_ref_amp as drawn, 123.8 by 47.6 µm, wells, diffusion, poly and metal 1 to 3 shown, from `make layout` on commit 9fbe8f3 (2026-12-25, drawn layout).*
+*gustr_ref_amp as drawn, 123.8 by 47.6 µm, wells, diffusion, poly and metal 1 to 3 shown, from `make layout` on commit 9722f9c (2026-12-25, drawn layout).*
 
 ## Production trim
 

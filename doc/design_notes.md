@@ -4,7 +4,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 ## Reference and amplifier
 
-**Native current a hundred times below the estimate.** The plan expected 12 to 20 µA per branch from the native device at VGS = 0. The kit's nfet_05v0_nvt gives 1.6 µA per 100 µm at L = 0.9 µm (5.8 nA at -40 °C and 2.4 µA at 125 °C for 10 µm), so a 15 µA branch would need about a millimetre of native device. We run the branches at about 5 µA from four 100 µm natives and keep the quiescent budget for the follower.
+**Native current a hundred times below the estimate.** The plan expected 12 to 20 µA per branch from the native device at VGS = 0. The kit's nfet_05v0_nvt gives 1.6 µA per 100 µm at L = 0.9 µm (5.8 nA at -40 °C and 2.4 µA at 125 °C for 10 µm), so a 15 µA branch would need about a millimetre of native device. The first cut ran the branches at about 5 µA from four 100 µm natives and kept the quiescent budget for the follower. The two-path loop halved the native to 200 µm (twenty fingers of 10 µm), because the branches there only set the slow path, and the stability bench prints the branch current of each corner (see the loop budget below).
 
 **No model bin for wide natives.** A single nfet_05v0_nvt wider than 100 µm stops ngspice with "could not find a valid modelname", because the kit bins this device on total width. Wide devices are vectors of 100 µm instances, which also gives each instance its own mismatch draw.
 
@@ -12,9 +12,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **FB falls at 125 °C.** The branch current rises about 25 times from 27 to 125 °C, the cascodes' VGS grows, and the enhancement drain collapsed to 13 mV, pulling FB down by 15 mV. The cascodes were widened from 10 to 40 µm to stay in weak inversion, and the gate bias diode is a quarter of their width.
 
-**Output drift of 400 ppm/°C.** The first enhancement device (800 µm against six natives) sat high enough in weak inversion that FB rose 32 mV from -40 to 42 °C. A lower current density nulls the drift: 2.4 mm of enhancement device against four natives keeps FB within 3 mV from -40 to 125 °C, and the trim bench prints 38 ppm/°C at tt after trim. FB dropped from 0.596 to 0.505 V, so Rtop was lengthened to put code 16 at 1.800 V.
+**Output drift of 400 ppm/°C.** The first enhancement device (800 µm against six natives) sat high enough in weak inversion that FB rose 32 mV from -40 to 42 °C. A lower current density nulled the drift in the first cut: 2.4 mm of enhancement device against four natives kept FB within 3 mV from -40 to 125 °C, and the trim bench printed 38 ppm/°C at tt after trim. FB dropped from 0.596 to 0.505 V, so Rtop was lengthened to put code 16 at 1.800 V. The two-path loop moved to 1.2 mm of enhancement device (120 fingers of 10 µm) against 200 µm of native, and with its loop error the trimmed drift at tt is now about 155 ppm/°C (the stretch row tc), most of it from the loop's own DC error over temperature rather than from FB.
 
-**Power-down current of 85 µA.** With EN low the cascodes are off and N2 floated low, so the follower conducted from GATE, which the start-up block holds at VIN. A PMOS now holds N2 at VIN in power-down, and the iq bench prints 85 pA with EN low.
+**Power-down current of 85 µA.** With EN low the cascodes are off and N2 floated low, so the follower conducted from GATE, which the start-up block holds at VIN. A PMOS now holds N2 at VIN in power-down. The first cut's iq bench then printed 85 pA with EN low. The present circuit leaks more with EN low (the iq bench's iq_off, 4.8 nA at tt in the recorded run on 9722f9c), mostly through the wider two-path cells.
 
 ## Bias, start-up and READY
 
@@ -44,6 +44,24 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **The register stayed unknown when READY started low in Icarus.** The register resets on the falling edge of rst_n, and a model output that is low from time 0 has no edge, so the first version of the logic bench saw q at X until the first load. READY now reaches rst_n in the testbench through a 1 ps delay, which gives the edge from X to 0 that a real power-up gives. The reset test drives rst_n low at time 0 through a nonblocking update for the same reason.
 
+## Schematics, benches and samples
+
+**Schematic and layout disagreed through width binning.** The kit's models depend on a device's total width, so one W=100, nf=10 instance does not carry what the ten W=10 fingers that Magic extracts carry. With the schematic core the nominal trim at tt picked code 14 (1.8079 V untrimmed) and with the extracted core code 15 (1.8066 V). Every multi-finger device in the schematics is now a vector of single-finger instances, and R1 of gustr_ref_amp is the six L = 20 µm segments that the layout draws, so that only the parasitic capacitors separate the two netlists of the core. Both runs of the trim bench then chose the same code, 0.1 mV apart, and core_balance agreed within 0.01 mV at tt, ss and ff. The probed devices of the stability bench (XM1, XM3B, XM5_0 and XMSB) keep one finger under their plain names, because ngspice cannot read a device parameter through a bracketed instance name.
+
+**The sample mean moved with the split.** The nominal output did not move, but the mean of the 30 tt samples rose from 1.8007 to 1.8086 V, since each finger now takes its own mismatch draw. Rtop's units were shortened from L = 49.15 to 48.81 µm, which put the sample mean at 1.8003 V (sigma 17.1 mV, codes 10 to 22 chosen) and the nominal part at 1.798 V. With the pass at 60 fingers of 40 µm (below) the recorded run on 9722f9c gives a tt sample mean of 1.7991 V, sigma 16.3 mV, codes 11 to 22.
+
+**Samples at every corner.** A row with samples runs at every corner it names, and the project's notes had said otherwise. With the trim rows sampled at tt, ss and ff, the 30 samples of the recorded run on 9722f9c chose codes 11 to 22 at tt, 7 to 19 at ss and 15 to 27 at ff, so every sample keeps at least four codes in hand. Their untrimmed means sit at 1.7991, 1.8189 and 1.7752 V with sigmas of 16.3, 16.8 and 15.9 mV. Mean + 4 sigma at ss needs about code 0.5 and mean - 4 sigma at ff about code 32.7, against the budget's two codes to spare at each end. Sample 15 at ss trims to 1.7247 V at -40 °C, 3.0 V, 20 mA, 3.3 mV below the accuracy row's limit, because the loop's own DC error over temperature (the standing level at N3) takes most of the band there. Both stay on the pending list.
+
+**The split tripled the run time.** The nominal trim run at tt went from 43 s to 103 s, because every operating point now evaluates about 790 devices instead of about 460, and the pass device alone had 240 fingers of 10 µm. The pass is now 60 fingers of 40 µm, which gave the same outputs within 0.4 mV and brought the run to 75 s. We also tried to speed the trim search with DC sweeps that continue from one point to the next, over the code or over temperature. Newton did not converge from the neighbouring point even with `itl2` at 2000, so every point fell back to source stepping and some to a transient operating point with nonsense outputs, and a sweep of 12 temperatures took 132 s. The bench keeps one operating point per point.
+
+**A sample that no operating point method solved.** In the first CI run with the sampled rows at every corner, tt sample 4 failed at 27 °C, 3.6 V, 0.1 mA: source stepping failed, the fallback with gmin stepping failed as well, and ngspice's transient operating point returned 3.60 V, so the trim bench stopped and four rows had no value from that sample. The same point converged (1.8059 V) without ngspice's first plain Newton pass (`option noopiter`), with reltol at 1e-4, or with gmin at 1e-13, so the failure follows the solver's path rather than the circuit. `bench::operating_point` now skips that first pass, which also cut the nominal trim run from about 75 to 53 s, and tries reltol at 1e-4 and then gmin stepping before it gives up.
+
+**The iq window was not settled.** The iq deck raised EN at 5 µs and read the current over 500 to 600 µs. With no load the output was still about 60 mV high at ss then, so the pass was nearly off and the deck read 19.6 µA against a settled 43.2 µA. In the same deck at ff the set flip-flop of bit 4 lost its state as READY rose, and the window ran at code 0. The deck now starts from the operating point with EN high and the register held at 10000, under gear with trtol=1.
+
+**Latches left to the solver.** The load_step, line_step and iq decks start from an operating point with READY high, where the register's latches can settle either way, and a crossing run had held code 0 instead of 16. `scripts/register_state.tcl` reads the mapped register and writes `.ic` lines that hold the low node of each latch at 0 V while the point is solved, and each deck prints the code it ran at as a row. The first version also held the high nodes at 1.8 V, which fought their pull-ups and started the load step 0.2 mV away from its settled output. On the split netlists the load_step deck without the hold failed its operating point at tt, -40 °C and fell back to a transient one, which left VOUT at 2.281 V before the first edge.
+
+**The N2 pole was read several times too high.** The stability bench estimated N2's capacitance from the diode, the cascode and the slow pair's gate, and left out the 2 pF MIM capacitor to VIN, so it printed 168 kHz at ss. It now drives N2 with a test current while N3 and FB are held by 1 F, and reads the pole and the capacitance from N2's impedance, wiring included. In the recorded run on 9722f9c the pole sits at 23.6 kHz at ss, 20 mA (2.68 pF on N2), under the unity gain of 109 kHz there. N2 carries only the slow path, whose share of the loop gain has fallen well below the fast path's there, so the phase margin is still 97.2° at 20 mA and 51.6° at its lowest (0.3 mA, the project row phase_margin_mid).
+
 ## The two-path loop
 
 The loop now meets at N3 in gustr_gain. The reference stage is two matched PMOS diodes, one on the enhancement branch (N2) and one on the native branch (N2R), so N2 minus N2R is a logarithm of the current ratio and the gain from FB to N2 is the ratio of the two slope factors (0.80 to 0.99 over the corners). A slow NMOS pair compares N2 with N2R. A fast PMOS pair takes FBD against FB, the voltage across the filter resistor R_f (3 MΩ with 9.8 pF, a corner near 5 kHz). Both pairs run from a weak-inversion constant-gm cell whose resistor is the same res_high_po as N3's 1.5 MΩ load to VIN, and both are used differentially, so neither adds a standing current to N3 at balance. The slow side copies are 1:3 and the fast ones 1:1, which puts the doublet ratio m near 3.
@@ -58,7 +76,7 @@ From the stability and psrr benches in `signoff run signoff/gustr.toml` on commi
 | g_e (12 units) | 30.9 µS | 0.32 µS | 736 µS |
 | C_gd of the enhancement array | 0.384 pF | 0.364 pF | 0.626 pF |
 | its zero, g_e/(2π C_gd) | 12.8 MHz | 142 kHz | 187 MHz |
-| N2 pole at 20 mA | 14.4 MHz | 168 kHz | 276 MHz |
+| N2 pole at 20 mA, as then estimated without the 2 pF to VIN | 14.4 MHz | 168 kHz | 276 MHz |
 | gain_dc at 20 mA | 21.5 | 17.4 | 22.6 |
 | gain_fast at 20 mA | 7.77 | 6.78 | 7.76 |
 | doublet ratio m at 20 mA | 2.77 | 2.57 | 2.91 |
@@ -113,7 +131,7 @@ Matched MIM capacitors from N2 and from N2R to VIN make both nodes follow the st
 
 **A 60 mA spike when EN rose at ff.** The re-enable run at ff drew 60 mA for about 0.1 µs, 0.45 µs after EN rose. As PD fell, the sinks at N3 started before the loads, N3 dipped to 0.88 V and the follower pulled GATE to 2.6 V, faster than the clamp's pull-up could hold it. A PMOS from VIN to N3 in gustr_gain (MSS, W = 2 µm, L = 4 µm), with its gate on SS, now holds N3 up while SS is low. SS is low in power-down and for about 0.3 µs after it, and again whenever the clamp engages, so it also acts through N3 on the pass, where the follower can overpower the clamp at GATE. The full run printed reenable_inrush of 23.4, 26.0 and 19.0 mA at tt, ss and ff.
 
-**The trim range sat low.** The 30 tt samples chose codes 14 to 27, with an untrimmed mean of 1.7743 V and a sigma of 15.4 mV, so a part at the mean minus 4 sigma needed about 1.870 V from the nominal table, which code 31 (1.862 V) did not give. Rtop was shortened with segment 4's move so that the sample mean sits at 1.800 V at code 16. The full run printed a mean of 1.8008 V and a sigma of 16.0 mV over the 30 tt samples, codes 9 to 22 chosen and at most 1.924 V at code 31. Mean ±4 sigma needs codes 4 to 28 of the nominal tt table, so two codes are spare at each end. The nominal ss and ff parts sit 19.7 mV above and 24.0 mV below the nominal tt part at code 16. If their sigma were tt's, they would need about two codes more at each end than the 32 codes give, and a wider step that covered them would put code 31 of the highest tt sample near 1.946 V. signoff samples mismatch at tt only, so this stays on the pending list.
+**The trim range sat low.** The 30 tt samples chose codes 14 to 27, with an untrimmed mean of 1.7743 V and a sigma of 15.4 mV, so a part at the mean minus 4 sigma needed about 1.870 V from the nominal table, which code 31 (1.862 V) did not give. Rtop was shortened with segment 4's move so that the sample mean sits at 1.800 V at code 16. The full run printed a mean of 1.8008 V and a sigma of 16.0 mV over the 30 tt samples, codes 9 to 22 chosen and at most 1.924 V at code 31. Mean ±4 sigma needs codes 4 to 28 of the nominal tt table, so two codes are spare at each end. The nominal ss and ff parts sit 19.7 mV above and 24.0 mV below the nominal tt part at code 16. If their sigma were tt's, they would need about two codes more at each end than the 32 codes give, and a wider step that covered them would put code 31 of the highest tt sample near 1.946 V. Sampled rows at ss and ff now show what the samples there choose (see "Samples at every corner" below).
 
 ### Ripple rejection at ss, three attempts
 

@@ -6,7 +6,7 @@ Written by `scripts/datasheet.py record` from build/signoff/core, the folder tha
 | Item | Value |
 |---|---|
 | Command | `signoff run signoff/core.toml` |
-| Circuit | commit 9fbe8f3 |
+| Circuit | commit 9722f9c |
 | Date | 2026-12-25 |
 | Verdict | SIGNOFF PASS |
 

@@ -6,7 +6,7 @@ Written by `scripts/datasheet.py record` from build/signoff/gustr, the folder th
 | Item | Value |
 |---|---|
 | Command | `signoff run signoff/gustr.toml` |
-| Circuit | commit 9fbe8f3 |
+| Circuit | commit 9722f9c |
 | Date | 2026-12-25 |
 | Verdict | SIGNOFF OPEN |
 
