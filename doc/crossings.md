@@ -4,7 +4,7 @@ The locked corners hold each process at one end of the ranges: ss at -40 °C and
 
 ## Configuration
 
-`benches/crossings.toml` is a copy of `signoff/gustr.toml`, with the same benches and rows (line_step included). It includes `signoff/gustr.limits.toml` in the same way and adds seven `[[corner]]` entries beside the locked tt, ss and ff, and two more for the skewed device corners (see Skewed devices at 27 °C). It is kept out of `signoff/`, so `make signoff` never reads it. `signoff validate benches/crossings.toml` accepted the extra corners and printed "The keys, types and limits are valid. No check was run."
+`benches/crossings.toml` is a copy of `signoff/gustr.toml` as it stood when these crossings were run, with the same benches and rows (line_step included). The project rows added since (vout_accuracy_samples, phase_margin_mid, load_step_temp and the code rows of the decks) are not in it. It includes `signoff/gustr.limits.toml` in the same way and adds seven `[[corner]]` entries beside the locked tt, ss and ff, and two more for the skewed device corners (see Skewed devices at 27 °C). It is kept out of `signoff/`, so `make signoff` never reads it. `signoff validate benches/crossings.toml` accepted the extra corners and printed "The keys, types and limits are valid. No check was run."
 
 | Crossing | Process | VIN | Temperature | res, cap |
 |---|---|---|---|---|
