@@ -384,8 +384,8 @@ def trim_section(gustr, plots):
         corner, _, sample = row["where"].partition(" sample ")
         if sample:
             sample_codes.setdefault(corner, []).append(int(float(row["code"])))
-    if not sample_codes:
-        fail("doc/runs/gustr/trim.csv has no mismatch samples")
+    if "tt" not in sample_codes:
+        fail("doc/runs/gustr/trim.csv has no mismatch samples at tt")
     sampled = [corner for corner in CORNERS if corner in sample_codes]
     code_ranges = join_words(f"{min(sample_codes[corner])} to {max(sample_codes[corner])} at {corner}"
                              for corner in sampled)

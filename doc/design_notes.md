@@ -52,11 +52,11 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Samples at every corner.** A row with samples runs at every corner it names, and the project's notes had said otherwise. With the trim rows sampled at tt, ss and ff, the 30 samples of the recorded run on 9722f9c chose codes 11 to 22 at tt, 7 to 19 at ss and 15 to 27 at ff, so every sample keeps at least four codes in hand. Their untrimmed means sit at 1.7991, 1.8189 and 1.7752 V with sigmas of 16.3, 16.8 and 15.9 mV. Mean + 4 sigma at ss needs about code 0.5 and mean - 4 sigma at ff about code 32.7, against the budget's two codes to spare at each end. Sample 15 at ss trims to 1.7247 V at -40 °C, 3.0 V, 20 mA, 3.3 mV below the accuracy row's limit, because the loop's own DC error over temperature (the standing level at N3) takes most of the band there. Both stay on the pending list.
 
-**The split tripled the run time.** The nominal trim run at tt went from 43 s to 103 s, because every operating point now evaluates about 790 devices instead of about 460, and the pass device alone had 240 fingers of 10 µm. The pass is now 60 fingers of 40 µm, which gave the same outputs within 0.4 mV and brought the run to 75 s. We also tried to speed the trim search with DC sweeps that continue from one point to the next, over the code or over temperature. Newton did not converge from the neighbouring point even with `itl2` at 2000, so every point fell back to source stepping and some to a transient operating point with nonsense outputs, and a sweep of 12 temperatures took 132 s. The bench keeps one operating point per point.
+**The split tripled the run time.** The nominal trim run at tt (`signoff sim signoff/gustr.toml trim --corner tt --samples 0`, extracted core) went from 43 s to 103 s, because every operating point now evaluates about 790 devices instead of about 460, and the pass device alone had 240 fingers of 10 µm. The pass is now 60 fingers of 40 µm, which gave the same outputs within 0.4 mV and brought the run to 75 s. We also tried to speed the trim search with DC sweeps that continue from one point to the next, over the code or over temperature. Newton did not converge from the neighbouring point even with `itl2` at 2000, so every point fell back to source stepping and some to a transient operating point with nonsense outputs, and a sweep of 12 temperatures took 132 s. The bench keeps one operating point per point.
 
 **A sample that no operating point method solved.** In the first CI run with the sampled rows at every corner, tt sample 4 failed at 27 °C, 3.6 V, 0.1 mA: source stepping failed, the fallback with gmin stepping failed as well, and ngspice's transient operating point returned 3.60 V, so the trim bench stopped and four rows had no value from that sample. The same point converged (1.8059 V) without ngspice's first plain Newton pass (`option noopiter`), with reltol at 1e-4, or with gmin at 1e-13, so the failure follows the solver's path rather than the circuit. `bench::operating_point` now skips that first pass, which also cut the nominal trim run from about 75 to 53 s, and tries reltol at 1e-4 and then gmin stepping before it gives up.
 
-**The iq window was not settled.** The iq deck raised EN at 5 µs and read the current over 500 to 600 µs. With no load the output was still about 60 mV high at ss then, so the pass was nearly off and the deck read 19.6 µA against a settled 43.2 µA. In the same deck at ff the set flip-flop of bit 4 lost its state as READY rose, and the window ran at code 0. The deck now starts from the operating point with EN high and the register held at 10000, under gear with trtol=1.
+**The iq window was not settled.** The iq deck raised EN at 5 µs and read the current over 500 to 600 µs. With no load the output was still about 60 mV high at ss then, so the pass was nearly off and the deck read 19.6 µA against a settled 43.2 µA (`signoff sim signoff/gustr.toml iq --corner ss` with the old and the new deck on the same netlists, extracted core). In the same deck at ff the set flip-flop of bit 4 lost its state as READY rose, and the window ran at code 0. The deck now starts from the operating point with EN high and the register held at 10000, under gear with trtol=1.
 
 **Latches left to the solver.** The load_step, line_step and iq decks start from an operating point with READY high, where the register's latches can settle either way, and a crossing run had held code 0 instead of 16. `scripts/register_state.tcl` reads the mapped register and writes `.ic` lines that hold the low node of each latch at 0 V while the point is solved, and each deck prints the code it ran at as a row. The first version also held the high nodes at 1.8 V, which fought their pull-ups and started the load step 0.2 mV away from its settled output. On the split netlists the load_step deck without the hold failed its operating point at tt, -40 °C and fell back to a transient one, which left VOUT at 2.281 V before the first edge.
 
