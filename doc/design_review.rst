@@ -470,6 +470,12 @@ signoff/gustr.toml`` on commit 9722f9c).
        line_step_code, iq_code and reenable_code hold it there. iq now reads
        53.2, 43.3 and 168.0 µA at tt, ss and ff (19.5 µA at ss before, from
        an unsettled window).
+   * - M1
+     - With EN tied to VIN, a 1 ms VIN ramp overshoots 1.95 V, because
+       the soft start ends before the loop has headroom.
+     - high
+     - EN rises after VIN reaches 3.0 V.
+     - None. The startup bench ramps in 10 µs.
 
 Planted faults
 --------------

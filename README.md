@@ -34,7 +34,7 @@ The trim code sets the divider through binary segments of res_high_po with NMOS 
 | VIN | supply | 3.0 to 3.6 V | input rail |
 | VSS | ground | | |
 | VOUT | output | 1.8 V | regulated output, 1 µF external (ESR 10 mΩ, ESL 1 nH), 0.1 to 20 mA |
-| EN | input | VIN | enable, active high, Schmitt input; a 1.8 V or 3.3 V high enables (it tripped between 0.74 and 1.11 V in block runs of gustr_startup at the three corners) |
+| EN | input | VIN | enable, active high, Schmitt input; a 1.8 V or 3.3 V high enables (it tripped between 0.74 and 1.11 V in block runs of gustr_startup at the three corners); on a VIN ramp slower than 10 µs, raise EN only after VIN has reached 3.0 V |
 | TRIM_D[4:0] | input | VOUT | trim code, binary, steady from 50 ns before each rising edge of TRIM_LD until the edge (the flow's constraints) |
 | TRIM_LD | input | VOUT | rising edge loads TRIM_D while READY is high, from 20 to 200 µs after READY rises, so that the output settles within 500 µs of the input ramp; at most 10 MHz |
 | READY | output | VOUT | high once VOUT has passed its threshold (1.30 V rising, 1.17 V falling at tt in a block run of gustr_startup), low while EN is low; the trim register is reset to 10000 while it is low |

@@ -19,7 +19,7 @@ The macro's SPICE subcircuit is `gustr VIN VSS VOUT EN TRIM_D4 TRIM_D3 TRIM_D2 T
 | VIN | supply | 3.0 to 3.6 V | input rail |
 | VSS | ground | | |
 | VOUT | output | 1.8 V | regulated output, with the external 1 µF capacitor |
-| EN | input | VIN | enable, active high, Schmitt input (a 1.8 V or a 3.3 V high enables) |
+| EN | input | VIN | enable, active high, Schmitt input (a 1.8 V or a 3.3 V high enables); on a VIN ramp slower than 10 µs, raise EN only after VIN has reached 3.0 V |
 | TRIM_D4 to TRIM_D0 | input | VOUT, 1.8 V logic | trim code, binary, TRIM_D4 the most significant bit |
 | TRIM_LD | input | VOUT, 1.8 V logic | a rising edge loads TRIM_D while READY is high |
 | READY | output | VOUT, 1.8 V logic | high once VOUT has passed its threshold, low while EN is low |
@@ -110,7 +110,7 @@ The quiescent current at tt, 3.3 V and no load is 53.2 µA against at most 90 µ
 
 ## Start-up and inrush
 
-VIN ramps from 0 V in 10 µs at 1 mA with EN tied to VIN, and the corner's code is loaded at the latest TRIM_LD edge, 200 µs after READY rises. The settling time is counted to 2% of the final output and is run at 3.0 V. The peaks cover the whole run (gustr run on 9722f9c, schematic with the extracted core).
+VIN ramps from 0 V in 10 µs at 1 mA with EN tied to VIN, and the corner's code is loaded at the latest TRIM_LD edge, 200 µs after READY rises. These figures hold for a 10 µs VIN ramp with EN tied to VIN. With EN tied to VIN, a VIN ramp of 1 ms fails, because the output overshoots beyond the 1.95 V that the domain's 1.8 V devices take. On a ramp slower than 10 µs, EN must rise only after VIN has reached 3.0 V. The settling time is counted to 2% of the final output and is run at 3.0 V. The peaks cover the whole run (gustr run on 9722f9c, schematic with the extracted core).
 
 | Corner | Temperature | VIN | Settling time | VOUT peak | Input current peak |
 |---|---|---|---|---|---|
